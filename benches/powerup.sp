@@ -1,0 +1,27 @@
+phelio power-up, vin ramped from 0 in 10 us into a 1 mA load
+
+.include ../spice/phelio.spice
+.include lib/inputs.sp
+.include lib/controls_off.sp
+
+VSUP vsup 0 pwl(0 0 1u 0 11u {vdd})
+RSUP vsup vin 0.2
+
+XDUT vin 0 vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
++ msel0 msel1 atest phelio
+
+* 1 mA at 1.000 V
+RLOAD vout 0 1k
+CLOAD vout 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 60u uic
+let vin = v(vin)
+let vout = v(vout)
+linearize vin vout
+wrdata powerup.txt vin vout
+.endc
+
+.end

@@ -1,0 +1,50 @@
+phelio test load stepped through codes 1, 2, 4, 8 and 15 with vout held by a stiff source
+
+.param vload=1.0
+
+VSUP vin 0 {vdd}
+
+* vout held through a small source resistance
+VLOAD vload_src 0 {vload}
+RLOAD vload_src vout 10
+
+* EA bias diode with its 10 uA and the EA tail as the mirrored current we watch
+IBIAS vin ibias 10u
+XMB ibias ibias 0 0 sg13_lv_nmos w=10u l=2u ng=5
+XMT tail ibias 0 0 sg13_lv_nmos w=4u l=2u ng=2
+VTAIL tail_src 0 0.35
+RTAIL tail_src tail 100
+
+* code sequence, each code on for 8 us then off for 8 us
+.param edge=1n
+VTL0 tl0_src 0 pwl(0 0 10u 0 {10u+edge} {vdd} 18u {vdd} {18u+edge} 0
++ 74u 0 {74u+edge} {vdd} 82u {vdd} {82u+edge} 0)
+VTL1 tl1_src 0 pwl(0 0 26u 0 {26u+edge} {vdd} 34u {vdd} {34u+edge} 0
++ 74u 0 {74u+edge} {vdd} 82u {vdd} {82u+edge} 0)
+VTL2 tl2_src 0 pwl(0 0 42u 0 {42u+edge} {vdd} 50u {vdd} {50u+edge} 0
++ 74u 0 {74u+edge} {vdd} 82u {vdd} {82u+edge} 0)
+VTL3 tl3_src 0 pwl(0 0 58u 0 {58u+edge} {vdd} 66u {vdd} {66u+edge} 0
++ 74u 0 {74u+edge} {vdd} 82u {vdd} {82u+edge} 0)
+
+* sequencer outputs through a logic driver
+RTL0 tl0_src tl0 2k
+RTL1 tl1_src tl1 2k
+RTL2 tl2_src tl2 2k
+RTL3 tl3_src tl3 2k
+
+XDUT vout 0 ibias tl0 tl1 tl2 tl3 phelio_tload
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 90u
+let iload = -i(vload)
+let itail = -i(vtail)
+let tl0 = v(tl0)
+let tl1 = v(tl1)
+let tl2 = v(tl2)
+let tl3 = v(tl3)
+wrdata tload.txt tl0 tl1 tl2 tl3 iload itail
+.endc
+
+.end
