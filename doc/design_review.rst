@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and read only
+the requirements and the plan. They worked concrete cases by hand and reported the faults that
+they could show. A second reading of the plan later added three more cases. Each case is kept
+here with the fix that went into the design and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - StrongARM kickback onto fb. Each rising clock draws 10 to 19 fC from fb, which sits
+       behind 80 kOhm (116 kOhm at ss, -40 C). fb dips by tens of millivolts during the
+       decision, so the high comparator reads 0.86 V as below 0.84 V and a good part can read
+       below 0.76 V.
+     - serious
+     - A static preamplifier, biased from ibias only while test_en is high, takes fb in each
+       comparator. Only its output sees the StrongARM.
+     - cmp bench (trip point within 3 mV of the level with fb through the divider's Thevenin
+       resistance, own row cmp_trip). selftest prints fb_min_mv and fb_max_mv over the judging
+       clocks.
+   * - The test mux puts the tester's pin in the loop. With fb or gate selected, the 10 to
+       20 pF pin adds a pole far below the unity-gain frequency, and selecting the gate with
+       the pin still charged pulls the gate down and vout up to vin.
+     - serious
+     - fb and gate reach atest only through series rhigh, and vout through a transmission gate.
+       msel is decoded break-before-make.
+     - loop bench with msel at 01, 10 and 11 and the ESD pair plus 20 pF on atest, at 0.1 and
+       2 mA (own rows mux_phase_margin). mux bench (own row mux_glitch).
+   * - The self-test's first code of 0 leaves only the divider as load, where the loop has
+       15 degrees of margin or less and rings while it is judged. Code 15 with a high LSB
+       exceeds the specified 2 mA.
+     - serious
+     - The sequencer raises test_en with tl at 1 and steps 1, 2, 4, 8, 15. The self-test runs
+       with no external load. The LSB is held between 100 and 133 uA at every corner.
+     - tload bench (own rows tload_code1 and tload_code15). The selftest bench has no load on
+       vout but the test load.
+   * - The phase budget left out the fb pole and named the wrong worst corner. At ss, -40 C the
+       divider is 1.45 times its typical value, which puts a pole near 10 MHz on fb.
+     - serious
+     - A cap_cmim across the top divider unit, about four times the capacitance on fb, makes
+       the divider flat with frequency. The fb node is counted in the loop budget.
+     - phase_margin at every corner and load, on the whole macro so that the comparators and
+       the mux load fb.
+   * - Start-up overshoot. While vin ramps, the EA holds the gate low and vout follows vin. Once
+       vout passes 1.0 V the weak-inversion EA slews the gate slowly and vout peaks at 1.09 to
+       1.15 V.
+     - minor
+     - vout never exceeds vin and the loads are rated for vin. The overshoot is printed at every
+       corner with a design target of 150 mV.
+     - powerup prints overshoot_mv at every corner.
+   * - The divider's mismatch is 2.8 mV sigma at vout with 0.5 um units, not 1 mV.
+     - minor
+     - Divider units 1 um wide, carried in the accuracy budget.
+     - vout_accuracy_mismatch, 40 seeds at every corner.
+   * - Selecting fb from 00 with the pin at 0 V draws 0.8 uA through 1 MOhm, which flows through
+       the 100 kOhm top unit and lifts vout by 80 mV for about 20 us. The mux bench first
+       charged the pin through vout, so fb never met a pin at 0 V.
+     - serious
+     - fb reaches the pin through about 10 MOhm. The mux bench selects each input straight from
+       00 with the pin at 0 V and at 1.0 V.
+     - mux bench (own row mux_glitch).
+   * - A wiring fault that fed flag_hi to both sequencer inputs would still pass both locked
+       self-test rows, while a part whose output sags to 0.90 V would pass its self-test.
+     - serious
+     - The selftest bench also runs with the reference lowered by 60 mV and must report fail
+       after a whole run.
+     - own rows selftest_catches_low_ref and selftest_done_low_ref.
+   * - The binding rows are judged on the schematic core, so drawn wiring (for example 15 Ohm
+       in the pass device's vin and vout paths, 30 mV of extra dropout at 2 mA) would go unseen.
+     - serious
+     - Once the core is drawn, every bench of a binding row runs with the extracted core,
+       wiring resistance included.
+     - Not built yet. The core is not drawn, and this stands in signoff/pending.
