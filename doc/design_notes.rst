@@ -23,6 +23,30 @@ triode and the two mirror halves saw 0.19 V and 0.40 V. vout was still 8 mV high
 is now a diode of the cascodes' own density plus 200 kOhm of rhigh at 1 uA, and M7 and M8 moved
 to moderate inversion (w=2u l=4u) so that their gate leaves the cascodes room at every corner.
 
+Supply rejection at ff, 105 C
+-----------------------------
+
+The first full run of signoff/phelio.toml gave 40.9 dB of rejection at 1 kHz at ff, 105 C with
+vin at 1.2 V, barely over the specification's 40 dB. Above the dominant pole Cm holds the gate
+to vout while vin moves, so the drain conductance of the EA's PMOS output mirror turns supply
+ripple into a current at the gate, which the loop must null as if it were an input error. A
+longer or wider pass device did not help (41.4 dB at 450 um, l=0.3u, with 5 degrees less
+margin). The PMOS loads and mirrors became a wide-swing cascode like the NMOS side, and both
+cascode biases now add a diode of lower density to their resistor, so that the drain drop of
+the mirror grows with temperature as its saturation voltage does. The EA's gain at ff, 105 C,
+1.2 V rose from 46 to 50 dB and the rejection to 48.4 dB (psrr bench, three corners). At ff,
+105 C, 1.32 V and 0.1 mA the gate must rise to within 0.26 V of vin, where the PMOS cascode
+leaves saturation, and vout there is 2.6 mV high.
+
+Operating point of the loaded pad
+---------------------------------
+
+After the cascodes went in, one of 40 mismatch samples of the load bench at ss, -40 C failed
+its operating point, a different sample each time the netlist changed. ngspice reported the
+atest pad's ESD diode, whose node hung on 1 GOhm and diode leakage only. The bench's released
+tester channel is now 100 MOhm and the pad and vout get start values (.nodeset), and 120 of 120
+samples converge. This is a simulation aid in the bench, not a change of the circuit.
+
 Pass device leakage
 -------------------
 
@@ -76,3 +100,35 @@ Mux break-before-make delay
 
 The first delay of the enable's turn-on was only 3 ns. A weaker PMOS (0.15u/20u) and a larger
 MOS capacitor give 16 to 35 ns of turn-on against about 1 ns of turn-off.
+
+Comparator hysteresis
+---------------------
+
+The first comparator showed 5.5 mV of hysteresis either way. Its SR latch, built from NAND gates
+on the StrongARM outputs, loaded the two outputs differently depending on its state, which
+favoured the previous decision. Matched NAND buffers now sit between the StrongARM and a NOR
+latch, and the hysteresis is 1 mV, the bench's step.
+
+Comparator latch with en low
+----------------------------
+
+With en low the latch's operating point stayed metastable (out at 0.18 V and about 70 uA of
+shoot-through), and out was undefined while the comparator was off. en now resets the latch, so
+out is low and the comparator draws leakage only (1.1 nA at typical, 78 nA at ff, 105 C).
+
+Comparator kickback through the cascodes
+----------------------------------------
+
+With nothing on the preamplifier outputs, the StrongARM kicked them by 0.24 V, which pushed the
+preamplifier's cascodes out of saturation and moved fb by 2 mV. A cap_cmim on each preamplifier
+output holds the kick to about 50 mV, and fb moves by 0.14 to 0.19 mV.
+
+Comparator offset
+-----------------
+
+With a strong StrongARM tail the offset sigma over 10 seeds was 2.8 mV at typical and 5.7 mV at
+ff, 105 C. Varying the mismatch of groups of devices showed that the latch NMOS set it, because
+the StrongARM's input pair acted only as a switch. The StrongARM tail is now weak (0.5u/6u), so
+its input pair amplifies before the latch takes over, and the preamplifier pair grew from 8 to
+12 um2. The sigma is 1.8 mV (low comparator) and 1.0 mV (high comparator) at typical, and at most
+2.0 mV at ff.

@@ -75,9 +75,24 @@ test powerup-known {error, overshoot and settling time of a known record} -body 
     lmap value [powerup_figures $time $vout] {format %.4g $value}
 } -result {0.004 0.078 3e-05}
 
-test powerup-never {a record that never settles fails} -body {
-    powerup_figures {0 1e-5 2e-5} {0 0.5 0.9}
-} -returnCodes error -match glob -result {vout never settles*}
+test powerup-never {a record that never settles still gives its error, and no settling time} -body {
+    set time {}
+    set vout {}
+    for {set i 0} {$i <= 60} {incr i} {
+        lappend time [expr {$i * 1e-6}]
+        lappend vout [expr {$i < 55 ? 0.5 : 0.9}]
+    }
+    lassign [powerup_figures $time $vout] error overshoot settle
+    list [format %.4g $error] [format %.4g $overshoot] $settle
+} -result {0.1 0 {}}
+
+test powerup-never-printed {the post script prints the error of a part that never settles} -body {
+    set lines [list " time vin vout"]
+    for {set i 0} {$i <= 60} {incr i} {
+        lappend lines " [expr {$i * 1e-6}] 1.2 1.18"
+    }
+    run_post powerup powerup.txt $lines
+} -result "vout_err_mv = 180\novershoot_mv = 0\nt_settle_us not printed: vout never settles within 30 mV of 1.000 V"
 
 # psrr
 

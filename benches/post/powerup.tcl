@@ -3,7 +3,8 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
 # Worst error from 1.000 V over the last 5 us, the peak above the final
-# value, and the time after which vout stays within band of 1.000 V
+# value, and the time after which vout stays within band of 1.000 V ({} if
+# it never does)
 proc powerup_figures {time vout {band 0.030}} {
     set end [lindex $time end]
     set final [measure::window $time $vout [expr {$end - 5e-6}] $end]
@@ -18,9 +19,6 @@ proc powerup_figures {time vout {band 0.030}} {
             set settle $t
         }
     }
-    if {$settle eq ""} {
-        error "vout never settles within [expr {$band * 1000}] mV"
-    }
     return [list $error $overshoot $settle]
 }
 
@@ -33,5 +31,9 @@ measure::main {
     lassign [powerup_figures $time [measure::column $data vout]] error overshoot settle
     measure::emit vout_err_mv [expr {1000.0 * $error}]
     measure::emit overshoot_mv [expr {1000.0 * $overshoot}]
-    measure::emit t_settle_us [expr {1e6 * $settle}]
+    if {$settle eq ""} {
+        puts "t_settle_us not printed: vout never settles within 30 mV of 1.000 V"
+    } else {
+        measure::emit t_settle_us [expr {1e6 * $settle}]
+    }
 }
