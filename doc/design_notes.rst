@@ -38,14 +38,24 @@ the mirror grows with temperature as its saturation voltage does. The EA's gain 
 105 C, 1.32 V and 0.1 mA the gate must rise to within 0.26 V of vin, where the PMOS cascode
 leaves saturation, and vout there is 2.6 mV high.
 
-Operating point of the loaded pad
----------------------------------
+Operating points at ss, -40 C
+-----------------------------
 
 After the cascodes went in, one of 40 mismatch samples of the load bench at ss, -40 C failed
 its operating point, a different sample each time the netlist changed. ngspice reported the
 atest pad's ESD diode, whose node hung on 1 GOhm and diode leakage only. The bench's released
-tester channel is now 100 MOhm and the pad and vout get start values (.nodeset), and 120 of 120
-samples converge. This is a simulation aid in the bench, not a change of the circuit.
+tester channel is now 10 MOhm and the pad gets a start value (.nodeset). A start value on vout
+as well made the iq and step transients stop with "timestep too small" at the divider, so it
+was taken out again.
+
+A second fault showed in the same runs. For some seeds vout jumped between levels 2 to 6 mV
+apart from one load point to the next while fb stayed put. The open test mux leaves ten 1 MOhm
+pieces behind fb whose far end sees only the off transmission gate, about 1e-16 S at -40 C, and
+the solver settled with tens of nA of false current through that string. Moving the gates to
+the node end cured the DC runs but put the string's charge on fb at each selection (30 mV at
+vout in the mux bench at ss), so the mux stayed as drawn and every run now has rshunt=1e12 in
+its options. That is 1 TOhm from each node to ground, below any junction's leakage, and 120 of
+120 samples give smooth load curves.
 
 Pass device leakage
 -------------------

@@ -31,8 +31,8 @@ XESDN pad_ring atest_pad 0 diodevss_2kv
 XESDP pad_ring atest_pad 0 diodevdd_2kv
 RPAD atest atest_pad 10
 CTESTER atest_pad 0 20p
-* The released tester channel leaks like 100 MOhm. With 1 GOhm or an open pin the
-* operating point failed for some mismatch samples at ss, -40 C, where the pad
-* floats on diode leakage, so the pad and vout also get start values.
-RTESTER atest_pad 0 100meg
-.nodeset v(atest_pad)=0 v(vout)=1.0
+* The released tester channel is 10 MOhm. With 100 MOhm or more the pad floats on
+* diode leakage and the operating point failed for some mismatch samples at
+* ss, -40 C, so the pad also gets a start value.
+RTESTER atest_pad 0 10meg
+.nodeset v(atest_pad)=0
