@@ -29,7 +29,35 @@ the loop bench breaks it there.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (estimated wire loads, no layout yet), in one run
+of `signoff run signoff/phelio.toml` (the CI run of `make test`) at the three corners tt, 1.20 V,
+27 C; ss, 1.14 V, -40 C; and ff, 1.32 V, 105 C. The worst corner is given.
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| output error after power-up at 1 mA | 30 mV | 1.9 mV | ff |
+| output error from 0.1 to 2 mA | 30 mV | 2.6 mV | ff |
+| output error, 40 mismatch seeds at each corner | 30 mV | 9.4 mV | ff, seed 3 |
+| dropout at 2 mA | 120 mV (stretch 80 mV) | 36.4 mV | ss |
+| phase margin, 0.1 to 2 mA | 50 deg | 57.4 deg | ff, 0.1 mA |
+| undershoot, 0.1 to 2 mA in 1 us | 100 mV | 41.7 mV | ff |
+| supply rejection at 1 kHz, 2 mA, vin 1.2 and 1.32 V | 40 dB | 48.4 dB | ff, 1.2 V |
+| supply rejection at 1 MHz (stretch) | 20 dB | 5.4 dB, missed | ff, 1.2 V |
+| quiescent current, test off | 40 uA | 18.2 uA | tt only |
+| self-test on a good part | pass | pass | every corner |
+| self-test with vref raised by 60 mV | fail | fail, run finished | every corner |
+| self-test with vref lowered by 60 mV | fail | fail, run finished | tt only |
+| phase margin with the test mux on and 20 pF on atest | 50 deg | 57.4 deg | ff, 0.1 mA, fb |
+| vout movement while the mux selects | 30 mV | 9.5 mV | ff |
+| comparator trip error, kickback on fb | 3 mV, 2 mV | 0.5 mV, 0.19 mV | tt, ff |
+| comparator offset sigma, 10 seeds | 3 mV | 1.8 mV | tt |
+| test load code 1 and code 15 | 0.100 mA min, 2.000 mA max | 0.112 mA, 1.765 mA | ss, tt |
+
+Not built yet, and listed in signoff/pending: the layout of the core and every run on its
+extracted netlist, the Verilog-A model, the sequencer's own bench, reset test and routed
+flow, and the datasheet. The 1 MHz rejection row is a stretch row and gates nothing. We did not
+expect the first cut to meet it, because the gate does not follow vin above the loop's
+bandwidth.
 
 ## Pins
 
