@@ -1,48 +1,52 @@
 Design notes
 ============
 
-Each design failure met while building Phelio, with its cause and the fix that went in. Figures
-are from schematic runs (signoff sim on signoff/phelio.toml, or hand runs of the same netlists).
+Each design failure met while building Phelio, with its cause and the fix that went in. Every
+figure here is from the schematic, and each names its run. A hand run is ngspice on the netlists
+of spice/ at the sign-off corners, either the core alone with an ideal 50 pF and current load or
+one block alone. A bench run is `signoff sim signoff/phelio.toml BENCH`. The CI run is
+`signoff run signoff/phelio.toml` as .ci/run calls it.
 
 Error amplifier gain and systematic offset
 ------------------------------------------
 
 The first EA had a plain NMOS mirror from the d6 diode to the output. It gave 35 dB of DC gain
-and put vout 10 mV high at typical and 20 mV high at ff, 105 C (hand DC run of the core at
+and put vout 10 mV high at typical and 20 mV high at ff, 105 C (hand DC runs of the core at
 1 mA). The cause is the NMOS output resistance at 4 uA, about 0.6 MOhm at l=2u and barely better
 at l=8u, together with the 0.4 V difference between the diode's drain and the output. The
-mirror became a wide-swing cascode (M7, M7C, M8, M8C), which raised the gain to about 50 dB and
-made the two bottom devices see the same drain voltage.
+mirror became a wide-swing cascode (M7, M7C, M8, M8C), which raised the gain to about 50 dB at
+typical (hand DC sweep of the core) and made the two bottom devices see the same drain voltage.
 
 Cascode bias that did not track
 -------------------------------
 
 The cascode gate was first taken from a long (l=10u) diode at 1 uA. Its voltage stayed near
 0.56 V at every corner, while the mirror's gate fell to 0.2 V at ff, 105 C, so M7C dropped into
-triode and the two mirror halves saw 0.19 V and 0.40 V. vout was still 8 mV high there. The bias
-is now a diode of the cascodes' own density plus 200 kOhm of rhigh at 1 uA, and M7 and M8 moved
-to moderate inversion (w=2u l=4u) so that their gate leaves the cascodes room at every corner.
+triode and the two mirror halves saw 0.19 V and 0.40 V. vout was still 8 mV high there (hand DC
+runs of the core). The bias became a diode of the cascodes' own density below 200 kOhm of rhigh
+at 1 uA, and M7 and M8 moved to moderate inversion (w=2u l=4u) so that their gate leaves the
+cascodes room at every corner. The next section changes that bias once more.
 
 Supply rejection at ff, 105 C
 -----------------------------
 
-The first full run of signoff/phelio.toml gave 40.9 dB of rejection at 1 kHz at ff, 105 C with
+The first CI run gave 40.9 dB of rejection at 1 kHz at ff, 105 C with
 vin at 1.2 V, barely over the specification's 40 dB. Above the dominant pole Cm holds the gate
 to vout while vin moves, so the drain conductance of the EA's PMOS output mirror turns supply
 ripple into a current at the gate, which the loop must null as if it were an input error. A
 longer or wider pass device did not help (41.4 dB at 450 um, l=0.3u, with 5 degrees less
-margin). The PMOS loads and mirrors became a wide-swing cascode like the NMOS side, and both
+margin, hand AC runs of the core). The PMOS loads and mirrors became a wide-swing cascode like the NMOS side, and both
 cascode biases now add a diode of lower density to their resistor, so that the drain drop of
 the mirror grows with temperature as its saturation voltage does. The EA's gain at ff, 105 C,
-1.2 V rose from 46 to 50 dB and the rejection to 48.4 dB (psrr bench, three corners). At ff,
-105 C, 1.32 V and 0.1 mA the gate must rise to within 0.26 V of vin, where the PMOS cascode
-leaves saturation, and vout there is 2.6 mV high.
+1.2 V rose from 46 to 50 dB (hand AC runs of the core) and the rejection to 48.4 dB (CI run). At
+ff, 105 C, 1.32 V and 0.1 mA the gate must rise to within 0.26 V of vin, where the PMOS cascode
+leaves saturation, and vout there is 2.6 mV high (load bench in the CI run).
 
 Operating points at ss, -40 C
 -----------------------------
 
 After the cascodes went in, one of 40 mismatch samples of the load bench at ss, -40 C failed
-its operating point, a different sample each time the netlist changed. ngspice reported the
+its operating point (load bench runs with 40 seeds, and the CI run for iq and step), a different sample each time the netlist changed. ngspice reported the
 atest pad's ESD diode, whose node hung on 1 GOhm and diode leakage only. The bench's released
 tester channel is now 10 MOhm and the pad gets a start value (.nodeset). A start value on vout
 as well made the iq and step transients stop with "timestep too small" at the divider, so it
@@ -55,22 +59,25 @@ the solver settled with tens of nA of false current through that string. Moving 
 the node end cured the DC runs but put the string's charge on fb at each selection (30 mV at
 vout in the mux bench at ss), so the mux stayed as drawn and every run now has rshunt=1e12 in
 its options. That is 1 TOhm from each node to ground, below any junction's leakage, and 120 of
-120 samples give smooth load curves.
+120 samples give smooth load curves (load bench runs with 40 seeds at each corner, and the CI
+run).
 
 Pass device leakage
 -------------------
 
 A 500 um pass device carries 20 mA at 110 mV with the gate at 0.15 V, far more than needed, and
-leaks 90 uA at a source-gate voltage of 0.2 V at ff, 105 C, 1.32 V. That would leave the EA no
+leaks 90 uA at a source-gate voltage of 0.2 V at ff, 105 C, 1.32 V (hand runs of the device
+alone). That would leave the EA no
 room to regulate a 0.1 mA load. The device is 200 um at l=0.13u, which leaks about 36 uA there
-and still gives 34 mV of dropout at 2 mA at typical.
+and still gives 34 mV of dropout at 2 mA at typical (dropout bench run at tt).
 
 Test load ratio over corners
 ----------------------------
 
 Sinks at l=2u with 5 um fingers gave 31 % more current than their w/l ratio to the bias diode
 predicts, and sinks at l=0.5u to 1u with narrow fingers swung by 17 to 30 % over the corners.
-Narrow-width and channel-length effects differ between the sinks and the diode's 2 um fingers.
+Narrow-width and channel-length effects differ between the sinks and the diode's 2 um fingers
+(tload bench runs).
 The sinks are now l=1u with 19.5 um fingers, whose loss of current when hot cancels the rise of
 their drain voltage at the fast corner, and the ratio holds within 1 % (tload bench, three
 corners).
@@ -78,7 +85,8 @@ corners).
 Test load top code above 2 mA
 -----------------------------
 
-With the drain switches' gates at vin, code 15 reached 1.944 mA at ff, -40 C, 1.32 V, because the
+With the drain switches' gates at vin, code 15 reached 1.944 mA at ff, -40 C, 1.32 V (a tload
+bench run at that crossing), because the
 switch set the sink drains from vin and DIBL added to the wide fingers' extra current when cold.
 The switch gates are now driven from vout through the bit inverters, so the switches act as
 cascodes referred to vout and the load no longer depends on the supply.
@@ -87,58 +95,63 @@ Test load kick on the bias line
 -------------------------------
 
 Turning on code 15 lifted the sink gates by 36 to 56 mV through the sinks' channel charge, so
-the load briefly reached 2.8 mA, and it left 0.5 to 1.1 % on the EA tail 1 us later. Each bit's
+the load briefly reached 2.8 mA, and it left 0.5 to 1.1 % on the EA tail 1 us later (hand
+transient runs of the test load). Each bit's
 inverse now drives 19 fF of MIM per unit onto the filtered bias node to take that charge back,
-behind a 28 kOhm filter. The tail moves by 0.11 % or less 1 us after an edge.
+behind a 28 kOhm filter. The tail moves by 0.11 % or less 1 us after an edge (tload bench in
+the CI run).
 
 Mux resistor capacitance on fb
 ------------------------------
 
 A single 10 MOhm rhigh piece put 160 fF on fb, because the kit's model puts half of a
 resistor's capacitance at each end. The resistor is ten 1 MOhm pieces in series, which leaves
-36 fF on fb at 2 MHz.
+36 fF on fb at 2 MHz (hand AC runs of the mux alone, tt).
 
 Mux leakage onto fb
 -------------------
 
 One minimum NMOS in the fb transmission gate leaked 0.87 nA at ff, 105 C with the pin at 0 V.
 In this kit longer lv NMOS leak more, so a stack of two minimum devices is used, which gives
-0.31 nA.
+0.31 nA (hand DC runs of the mux alone).
 
 Mux break-before-make delay
 ---------------------------
 
 The first delay of the enable's turn-on was only 3 ns. A weaker PMOS (0.15u/20u) and a larger
-MOS capacitor give 16 to 35 ns of turn-on against about 1 ns of turn-off.
+MOS capacitor give 16 to 35 ns of turn-on against about 1 ns of turn-off (hand transient runs of
+the mux alone at the three corners).
 
 Comparator hysteresis
 ---------------------
 
-The first comparator showed 5.5 mV of hysteresis either way. Its SR latch, built from NAND gates
+The first comparator showed 5.5 mV of hysteresis either way (cmp bench runs). Its SR latch, built from NAND gates
 on the StrongARM outputs, loaded the two outputs differently depending on its state, which
 favoured the previous decision. Matched NAND buffers now sit between the StrongARM and a NOR
-latch, and the hysteresis is 1 mV, the bench's step.
+latch, and the hysteresis is 1 mV, the bench's step (cmp bench runs at the three corners).
 
 Comparator latch with en low
 ----------------------------
 
 With en low the latch's operating point stayed metastable (out at 0.18 V and about 70 uA of
-shoot-through), and out was undefined while the comparator was off. en now resets the latch, so
-out is low and the comparator draws leakage only (1.1 nA at typical, 78 nA at ff, 105 C).
+shoot-through, cmp bench runs), and out was undefined while the comparator was off. en now resets the latch, so
+out is low and the comparator draws leakage only (1.1 nA at typical, 78 nA at ff, 105 C, cmp
+bench runs).
 
 Comparator kickback through the cascodes
 ----------------------------------------
 
 With nothing on the preamplifier outputs, the StrongARM kicked them by 0.24 V, which pushed the
-preamplifier's cascodes out of saturation and moved fb by 2 mV. A cap_cmim on each preamplifier
-output holds the kick to about 50 mV, and fb moves by 0.14 to 0.19 mV.
+preamplifier's cascodes out of saturation and moved fb by 2 mV (cmp bench runs). A cap_cmim on each preamplifier
+output holds the kick to about 50 mV, and fb moves by 0.14 to 0.19 mV (cmp bench in the CI
+run).
 
 Comparator offset
 -----------------
 
 With a strong StrongARM tail the offset sigma over 10 seeds was 2.8 mV at typical and 5.7 mV at
-ff, 105 C. Varying the mismatch of groups of devices showed that the latch NMOS set it, because
+ff, 105 C (cmp bench runs with 10 seeds). Varying the mismatch of groups of devices showed that the latch NMOS set it, because
 the StrongARM's input pair acted only as a switch. The StrongARM tail is now weak (0.5u/6u), so
 its input pair amplifies before the latch takes over, and the preamplifier pair grew from 8 to
-12 um2. The sigma is 1.8 mV (low comparator) and 1.0 mV (high comparator) at typical, and at most
-2.0 mV at ff.
+12 um2. The sigma is 1.8 mV (low comparator) and 1.0 mV (high comparator) at typical (CI run),
+and at most 2.0 mV at ff (cmp bench run with 10 seeds).
