@@ -155,3 +155,40 @@ the StrongARM's input pair acted only as a switch. The StrongARM tail is now wea
 its input pair amplifies before the latch takes over, and the preamplifier pair grew from 8 to
 12 um2. The sigma is 1.8 mV (low comparator) and 1.0 mV (high comparator) at typical (CI run),
 and at most 2.0 mV at ff (cmp bench run with 10 seeds).
+
+Drawn core
+----------
+
+The core (EA, pass device, Miller capacitor and divider) is drawn by layout/phelio_core.tcl and
+one script a block beside it, from the kit's Magic generators. The divider sits at the left, the
+EA beside it, the Miller capacitor at the right, and the pass device above the EA's right half
+with its vout strap facing down onto a 6 um Metal3 bus. The EA's input pair is split into
+single-finger units over two rows (ABBA over BAAB) with dummies at the row ends, and each mirror
+pair is interdigitated the same way. The divider's five rhigh units stand side by side with a
+dummy at each end, the top unit in the middle, and the feed-forward MIM beside them. The Miller
+capacitor is nine 21 x 21 um units, because Magic's generator draws no MIM over 30 um a side.
+The schematic lists the same nine units, which add 0.3 % of perimeter capacitance (5.984 pF
+against 5.964 pF, ngspice AC runs of the two forms at typical). The core is 18400 um2.
+
+The divider's top is taken from the vout pin on a wire of its own, so the bus between the pass
+device and the pin is inside the loop and costs no accuracy. It does add to the dropout. The
+layout scripts compute the resistance from the drawn geometry with the worst-case sheet and via
+resistance of the SG13G2 Process Specification (sections 2.13 and 2.14): 0.27 Ohm in each of the
+pass device's vin and vout straps, most of it in the via2 columns, 0.88 Ohm along the vout bus
+and 0.02 Ohm in the vin bus, 2.9 mV at 2 mA in all. The benches use capacitance extraction, so
+this is carried by hand. A hand run of the dropout bench with resistance extraction as well gave
+36.0 mV at typical against 33.8 mV with capacitance only (signoff sim on a scratch copy of the
+configuration with parasitics "rc"). With resistance extraction the selftest bench at typical had
+not finished after 11 minutes, against 5.5 minutes with capacitance only, so CI stays with
+capacitance extraction.
+
+Layout failures met on the way:
+
+- The divider's LVS found no rhigh at all. Magic writes rhigh without EXTBlock and nSD, and
+  signoff's extraction then sees bare poly. layout/rhigh_marks.py adds both layers to every
+  rhigh cell in the GDS, as the kit's own PCell draws them (signoff run --only drc,lvs on the
+  divider alone, with and without the marks).
+- The marks need rhigh drawn with guard 0. With the generator's guard ring, the only pSD in the
+  cell was the ring's, so the body got no marks. The EA's p-tap ring stands in for the guard.
+- After a Magic `drc check` in the same session, the rhigh cells were written without their pSD,
+  so the GDS is written before any DRC in Magic.

@@ -75,6 +75,10 @@ here with the fix that went into the design and the run that covers it.
    * - The binding rows are judged on the schematic core, so drawn wiring (for example 15 Ohm
        in the pass device's vin and vout paths, 30 mV of extra dropout at 2 mA) would go unseen.
      - serious
-     - Once the core is drawn, every bench of a binding row runs with the extracted core,
-       wiring resistance included.
-     - Not built yet. The core is not drawn, and this stands in signoff/pending.
+     - The core is drawn, and every bench of a binding row runs on its extracted netlist
+       (capacitance extraction). The layout script computes the resistance of the pass
+       device's straps and of the vin and vout buses from the drawn geometry, 1.45 Ohm with
+       worst-case sheet resistance, which adds 2.9 mV to the dropout at 2 mA. The divider's
+       top is taken from the vout pin on its own wire, so the vout bus sits inside the loop.
+     - Every row of signoff/phelio.toml in the CI run, on the extracted core (design notes,
+       Drawn core).

@@ -12,9 +12,4 @@ XPASS vin gate vout phelio_pass
 XCM vout gate phelio_cm
 XDIV vout fb vss phelio_div
 
-* wire loads
-XCWG gate vss cparasitic c=30f
-XCWF fb vss cparasitic c=20f
-XCWO vout vss cparasitic c=50f
-
 .ends phelio_core

@@ -52,10 +52,4 @@ XMNP vcp ibias vss vss sg13_lv_nmos w=1u l=2u
 XRP pc vcp vss rhigh w=0.5u l=34u
 XMPP pc pc vin vin sg13_lv_pmos w=1u l=2u
 
-* wire loads
-XCW1 d1 vss cparasitic c=5f
-XCW2 d2 vss cparasitic c=5f
-XCW6 d6 vss cparasitic c=5f
-XCWT tail vss cparasitic c=5f
-
 .ends phelio_ea
