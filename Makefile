@@ -17,7 +17,7 @@ VERILATOR_FLAGS := --top-module $(COSIM_TOP) -Wall
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout rules layout-png sim test unit signoff
+.PHONY: all cosim layout rules layout-png sim test unit signoff crossings
 
 all: cosim layout
 
@@ -73,3 +73,8 @@ signoff: all
 	exit $$status
 
 test: all unit rules signoff
+
+# each block's shortest bench once at the crossings of the specified ranges, outside CI; writes
+# doc/crossings.rst
+crossings: all
+	tclsh doc/crossings.tcl

@@ -35,10 +35,14 @@ RTL3 tl3_drv tl3 2k
 CFLAGLO flag_lo 0 5f
 CFLAGHI flag_hi 0 5f
 
+* run length, raised with --at tstop to watch the part after done
+.param tstop=24u
+.csparam tstop={tstop}
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 24u
+tran 2n $&tstop
 let supply = v(vin)
 let enable = v(test_en)
 let finished = v(done)

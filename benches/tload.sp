@@ -32,7 +32,10 @@ RTL1 tl1_src tl1 2k
 RTL2 tl2_src tl2 2k
 RTL3 tl3_src tl3 2k
 
-XDUT vout 0 ibias tl0 tl1 tl2 tl3 phelio_tload
+* bleed drain on its own source, so that iload holds the codes alone
+VBLEED bleed 0 {vload}
+
+XDUT vout 0 ibias tl0 tl1 tl2 tl3 bleed phelio_tload
 
 .control
 set wr_singlescale
@@ -45,6 +48,8 @@ let tl1 = v(tl1)
 let tl2 = v(tl2)
 let tl3 = v(tl3)
 wrdata tload.txt tl0 tl1 tl2 tl3 iload itail
+let i_bleed_ua = -1e6 * mean(i(vbleed))
+print i_bleed_ua
 .endc
 
 .end

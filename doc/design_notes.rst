@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met while building Phelio, with its cause and the fix that went in. Every
-figure here is from the schematic, and each names its run. A hand run is ngspice on the netlists
+figure here is from the schematic unless its section says that it comes from the drawn core's
+extracted netlist, and each names its run. A hand run is ngspice on the netlists
 of spice/ at the sign-off corners, either the core alone with an ideal 50 pF and current load or
 one block alone. A bench run is `signoff sim signoff/phelio.toml BENCH`. The CI run is
 `signoff run signoff/phelio.toml` as .ci/run calls it.
@@ -78,9 +79,31 @@ Sinks at l=2u with 5 um fingers gave 31 % more current than their w/l ratio to t
 predicts, and sinks at l=0.5u to 1u with narrow fingers swung by 17 to 30 % over the corners.
 Narrow-width and channel-length effects differ between the sinks and the diode's 2 um fingers
 (tload bench runs).
-The sinks are now l=1u with 19.5 um fingers, whose loss of current when hot cancels the rise of
-their drain voltage at the fast corner, and the ratio holds within 1 % (tload bench, three
-corners).
+The sinks are now l=1u with wide fingers (19.5 um at first, 20.15 um since the next section but
+one), whose loss of current when hot cancels the rise of their drain voltage at the fast corner,
+and the ratio holds within 1 % (tload bench, three corners).
+
+Test load LSB below 0.125 mA
+----------------------------
+
+With 19.5 um fingers a unit drew 116 uA at typical (code 1 at 0.1161 mA with vout at 1.0 V,
+tload bench at tt), 7 % under the specification's LSB of 0.125 mA, and 0.112 to 0.118 mA over
+the corners. Fingers of 20.65 um at the same length centred it, with code 1 at 0.1247 to
+0.1251 mA at the three corners (tload bench runs). The crossings run then found code 15 at
+2.040 mA at ff, 1.32 V, -40 C with vout at 1.05 V, and code 1 7 % above typical there (tload
+bench at that crossing). The wide fingers that cancel the ratio's drift when hot add current
+when cold, so no LSB above about 0.1226 mA at typical keeps code 15 under 2 mA at that crossing.
+
+The fingers are now 20.15 um. Code 1 draws 0.1212 mA at typical with vout at 1.0 V, 3 % under
+0.125 mA, and 0.1176 to 0.1235 mA over the three corners and vout from 0.95 to 1.05 V. Code 15
+stays at 1.841 mA or less at the three corners and at 1.974 mA or less at ff, -40 C (tload
+bench runs at the three corners, with the rows' own temperature). The own rows tload_lsb_typ
+(0.119 to 0.131 mA at typical) and tload_code15_ff_cold keep both cases.
+
+The kick capacitors kept their size. Scaled up with the 20.65 um sinks they over-cancelled when
+cold and left the tail 0.128 % off at ss, -40 C, against 0.086 % with the old values (tload
+bench runs, without the bleed of the section on zero load). With the bleed's gate on the same
+node and the final sinks the worst is 0.102 % (ss, -40 C, vout at 1.05 V, tload bench).
 
 Test load top code above 2 mA
 -----------------------------
@@ -155,6 +178,74 @@ the StrongARM's input pair acted only as a switch. The StrongARM tail is now wea
 its input pair amplifies before the latch takes over, and the preamplifier pair grew from 8 to
 12 um2. The sigma is 1.8 mV (low comparator) and 1.0 mV (high comparator) at typical (CI run),
 and at most 2.0 mV at ff (cmp bench run with 10 seeds).
+
+Zero load and the end of the self-test
+--------------------------------------
+
+The output pole follows the pass device's gm, so below the load range it falls under the loop's
+unity-gain frequency. The margin with nothing on vout but the divider's 2 uA was negative at ss,
+-40 C and at typical (loop bench runs with iload from 0 to 50 uA, before the bleed below):
+
+============== ================== ================= ==================
+external load  ss, 1.14 V, -40 C  tt, 1.20 V, 27 C  ff, 1.32 V, 105 C
+============== ================== ================= ==================
+0              -17.0 deg          -10.5 deg         53.6 deg
+10 uA          22.7 deg           20.7 deg          27.6 deg
+20 uA          35.6 deg           33.0 deg          33.0 deg
+50 uA          53.0 deg           50.5 deg          46.8 deg
+============== ================== ================= ==================
+
+The 53.6 deg at ff, 105 C and zero load comes with a DC loop gain of only 30 dB (47 dB at 10 uA).
+We did not look further into that point, because the bleed below lifts the gain there to 51 dB.
+
+The tester leaves the part at zero load, and the self-test ends there by dropping code 15 at
+once. We ran the selftest bench past done (`--at tstop=64u` at ss, -40 C and `--at tstop=44u` at
+tt, which only lengthen the run), with the LSB at 0.125 mA. At ss, -40 C vout jumped to 1.177 V
+and never settled again. From 9 us after done to the end of the run, 43 us after done, it ran in
+a steady sawtooth between 947 and 1053 mV with a period of 4.3 us (0.23 MHz), every cycle the
+same. On each peak the pass device turns off and only the divider drains the 50 pF, at about
+25 mV/us, until the loop comes back with a burst that overshoots. At typical the same limit
+cycle ran between 967 and 1031 mV at 0.41 MHz, after a first peak of 1.214 V. This is a
+sustained oscillation, not ringing.
+
+The fix is a bleed in phelio_tload, an NMOS of six fingers at l=2u on the sinks' filtered bias,
+so it stays out of the drawn core and tracks ibias. It draws 16.3 to 16.8 uA from vout at all
+times over the corners and vout from 0.95 to 1.05 V (tload bench at the three corners), which
+with the divider puts about 18 uA on the output at zero external load. The loop bench at
+iload=0 now gives 32.7 deg at ss, -40 C, 30.1 deg at typical and 31.5 deg at ff, 105 C, and at
+0.1 mA the margin rose to 65.2, 63.4 and 59.5 deg. The bleed was sized by quiescent current,
+which it enters in full. The iq bench at typical gives 34.6 uA against 18.2 uA before, which
+leaves 5.4 uA under the specification's 40 uA, and we want at least 5 uA of room there. A 15 uA
+bleed gave 28.4 deg at typical (loop bench, iload=0), so about 30 deg is what the room buys.
+
+The bleed costs none of the other rows we ran. Undershoot is 38.2 mV at worst (ff), dropout
+36.7 mV (ss) and rejection at 1 kHz 48.3 dB (ff, 1.2 V), all at the three corners (step,
+dropout and psrr bench runs), and the self-test passes at typical and at ss, -40 C and fails
+there with vref moved by 60 mV either way (selftest bench runs).
+
+After done the part now settles. At typical vout peaks at 1.181 V, swings down to 0.901 V 1 us
+after done, then rings at about 1.7 MHz, each cycle about a fifth of the one before, and stays
+within 1 mV of its final value from 2.3 us after done (selftest bench at tt with tstop=44u). At
+ss, -40 C, with the LSB at 0.125 mA, the figures were 1.138 V, 0.883 V, about 1.9 MHz and 2.0 us.
+Both overshoots fall outside every judged window, since done is already high.
+
+The bleed's drain is its own port (bleed), which the macro ties to vout. The tload bench feeds
+it from a source of its own at vload and prints its current as i_bleed_ua, so i_off_ua and the
+code currents hold the sinks alone.
+
+Opening step of the self-test
+-----------------------------
+
+The sequencer raises test_en with tl already at 1, so the load steps from the divider's 2 uA to
+one LSB through the 2 kOhm driver's edge. At that point the pass device carries almost nothing
+and the loop is at its slowest, so vout sags until the EA has pulled the gate down. Without the
+bleed fb fell to 0.7065 V at typical, 117 mV low at vout, and vout stayed more than 10 mV low
+for 218 ns (selftest bench at tt, with the LSB at 0.125 mA). The dip ends within the first
+settle window of 3.2 us, at a load below the specified range, so nothing is judged there.
+
+The bleed softens it, since the pass device already carries 18 uA. At typical the dip is now
+66 mV and lasts 154 ns (selftest bench at tt). At ss, -40 C it was 57 mV with the bleed against
+100 mV without, both with the LSB at 0.125 mA (selftest bench runs at ss).
 
 Drawn core
 ----------

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and read only
 the requirements and the plan. They worked concrete cases by hand and reported the faults that
-they could show. A second reading of the plan later added three more cases. Each case is kept
-here with the fix that went into the design and the run that covers it.
+they could show. A second reading of the plan later added three more cases, and the review of
+the first cut added the zero-load case. Each case is kept here with the fix that went into the
+design and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +73,15 @@ here with the fix that went into the design and the run that covers it.
      - The selftest bench also runs with the reference lowered by 60 mV and must report fail
        after a whole run.
      - own rows selftest_catches_low_ref and selftest_done_low_ref.
+   * - With no load on vout but the divider's 2 uA, the output pole falls below the loop's
+       unity-gain frequency and the margin is -17 degrees at ss, -40 C. The tester leaves the
+       part unloaded, and the self-test ends by dropping code 15, after which vout ran in a
+       0.23 MHz limit cycle of 106 mV.
+     - serious
+     - A 16 uA bleed on vout in the test load block, mirrored from the filtered bias, gives
+       about 30 degrees at zero external load and costs no row. The quiescent current rises to
+       34.6 uA of the 40 uA allowed.
+     - loop bench at iload=0, every corner (own row loop_zero_load). iq at typical.
    * - The binding rows are judged on the schematic core, so drawn wiring (for example 15 Ohm
        in the pass device's vin and vout paths, 30 mV of extra dropout at 2 mA) would go unseen.
      - serious

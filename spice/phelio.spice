@@ -13,7 +13,7 @@
 
 XCORE vin vss vout vref fb fb_ea gate ibias phelio_core
 XCOUT vout vss phelio_cout
-XTLOAD vout vss ibias tl0 tl1 tl2 tl3 phelio_tload
+XTLOAD vout vss ibias tl0 tl1 tl2 tl3 vout phelio_tload
 
 * window comparators, each flag high on its good side
 XLO vin vss clk test_en ibias fb vlo flag_lo phelio_cmp

@@ -1,21 +1,30 @@
-* phelio_tload: four binary-weighted test load sinks, mirrored from the EA bias diode
+* phelio_tload: binary-weighted test load and a standing bleed, mirrored from the EA bias diode
 
 * MOS junction areas are left to the kit, which computes them when as and ad are zero.
 
-.subckt phelio_tload vout vss ibias tl0 tl1 tl2 tl3
+.subckt phelio_tload vout vss ibias tl0 tl1 tl2 tl3 bleed
 
 * bias filter, about 28 kOhm into 2.4 pF and the sink gates
 XRF ibias bias vss rhigh w=1u l=20u
 XCF bias vss cap_cmim w=40u l=40u
 
-* sinks, 116 uA per unit at typical
-* A unit is two 19.5 um fingers at l=1u. Against the 2 um fingers of the bias diode, the wide
+* sinks, 121 uA per unit at typical
+* A unit is two 20.15 um fingers at l=1u. Against the 2 um fingers of the bias diode, the wide
 * fingers lose current when hot and so offset the rise of the drain with process, and the ratio
-* holds within 1 % over the corners where l=2u or narrow sinks drift by 10 to 20 %.
-XS0 drain0 bias vss vss sg13_lv_nmos w=39u l=1u ng=2
-XS1 drain1 bias vss vss sg13_lv_nmos w=78u l=1u ng=4
-XS2 drain2 bias vss vss sg13_lv_nmos w=156u l=1u ng=8
-XS3 drain3 bias vss vss sg13_lv_nmos w=312u l=1u ng=16
+* holds within 1 % over the corners where l=2u or narrow sinks drift by 10 to 20 %. When cold
+* they draw 7 % more at ff, so the unit sits 3 % under 125 uA to keep code 15 under 2 mA there.
+XS0 drain0 bias vss vss sg13_lv_nmos w=40.3u l=1u ng=2
+XS1 drain1 bias vss vss sg13_lv_nmos w=80.6u l=1u ng=4
+XS2 drain2 bias vss vss sg13_lv_nmos w=161.2u l=1u ng=8
+XS3 drain3 bias vss vss sg13_lv_nmos w=322.4u l=1u ng=16
+
+* bleed, 16 uA always on
+* With vout unloaded the output pole falls below the loop's unity-gain frequency and the margin
+* goes negative (-17 deg at ss, -40 C). Six fingers at l=2u, close to the bias diode's own 2u/2u,
+* track it over the corners. 16 uA gives 30 deg at zero load and keeps iq 5 uA under its limit.
+* The drain has its own port so that the test load bench can tell the bleed from the codes, and
+* the macro ties it to vout.
+XB bleed bias vss vss sg13_lv_nmos w=13u l=2u ng=6
 
 * drain switches, 10 um per unit
 * Their gates swing to vout, not vin, so as cascodes they hold the sink drains at 0.36 V (ss) to
@@ -44,7 +53,7 @@ XP7 on3 off3 vout vout sg13_lv_pmos w=2u l=0.13u
 XN7 on3 off3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * kick cancellation
-* A sink drain that rises from 0 V pushes about 19 fC per unit into bias (channel charge and
+* A sink drain that rises from 0 V pushes about 20 fC per unit into bias (channel charge and
 * overlap). Code 15 would lift the gates by 36 to 56 mV and the load by 60 % for a few hundred
 * ns. The inverted bit takes the charge back through about 19 fF of MIM per unit.
 XK0 bias off0 cap_cmim w=3.5u l=3.5u
@@ -58,5 +67,6 @@ XCW0 drain0 vss cparasitic c=5f
 XCW1 drain1 vss cparasitic c=10f
 XCW2 drain2 vss cparasitic c=20f
 XCW3 drain3 vss cparasitic c=40f
+XCWL bleed vss cparasitic c=5f
 
 .ends phelio_tload

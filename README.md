@@ -27,6 +27,18 @@ comparators and the test mux. The self-test sequencer (phelio_seq) is SystemVeri
 the benches through ngspice's d_cosim with Verilator. Inside the macro fb and fb_ea are one net;
 the loop bench breaks it there.
 
+The core is drawn in Magic from the kit's device generators (layout/, picture below), and every
+bench simulates its extracted netlist with the other blocks as schematics. The EA's input pair is
+common-centroid over two rows, the divider's units sit between dummies, and the divider's top is
+taken from the vout pin on its own wire. The core is 200 x 92 um.
+
+![phelio_core layout](doc/phelio_core_layout.png)
+
+The specified load is 0.1 to 2 mA. The test load block also holds a 16 uA bleed on vout that is
+always on, so the loop keeps about 30 degrees of phase margin with no external load at all, as
+on the tester and after the self-test drops its load. Below 0.1 mA the part is stable but is not
+held to the specification's 50 degrees.
+
 ## Results
 
 Every figure below comes from the schematic (estimated wire loads, no layout yet), in one run
@@ -78,17 +90,22 @@ bandwidth.
 
 ## Using it
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Tcl 8.6, GNU make, the IHP
-SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Magic, Tcl 8.6, GNU make,
+Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the
+sign-off command `signoff`, which judges every figure
 against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed stands in signoff/pending.
 
 ```
-make sim     # the main job: the whole circuit at typical, powered up and running its self-test
-make test    # what CI runs: the measurement tests, then signoff run on every configuration
+make sim        # the main job: the whole circuit at typical, powered up and running its self-test
+make test       # what CI runs: the measurement tests, then signoff run on every configuration
+make crossings  # outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
+make layout-png # the layout picture in doc/, from the drawn core
 ```
 
-Both build what they need first (the co-simulation library of the sequencer in build/cosim).
+Both build what they need first: the co-simulation library of the sequencer in build/cosim, and
+the core's GDS in build/gds (`make layout`). `make test` also runs layout/rules.py, our own
+measurement of the kit's rules LU.b and wide-metal spacing, on the drawn core.
 `make test` ends by printing signoff/pending, the list of what is not met or not built yet.
 
 ## Layout of the project
@@ -96,8 +113,10 @@ Both build what they need first (the co-simulation library of the sequencer in b
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the macro phelio.spice |
+| layout/ | a Magic Tcl script for each drawn block and the core, the rhigh layer fix, the rule script and the picture script |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, their Tcl post scripts in post/, and shared pieces in lib/ |
-| signoff/ | the locked limits (copied unchanged), our configuration and the pending list |
+| signoff/ | the locked limits (copied unchanged), the configurations of the macro and of the drawn core, and the pending list |
 | tests/ | tests of the measurement code, their inputs in cases/, and planted faults in faults/ |
-| doc/ | design review and design notes |
+| crossings/ | the configuration of the crossings, which adds two corners of passives to signoff/phelio.toml |
+| doc/ | design review, design notes, and the crossings' results with their generator |
