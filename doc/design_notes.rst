@@ -267,7 +267,8 @@ layout scripts compute the resistance from the drawn geometry with the worst-cas
 resistance of the SG13G2 Process Specification (sections 2.13 and 2.14): 0.27 Ohm in each of the
 pass device's vin and vout straps, most of it in the via2 columns, 0.88 Ohm along the vout bus
 and 0.02 Ohm in the vin bus, 2.9 mV at 2 mA in all. The benches use capacitance extraction, so
-this is carried by hand. A hand run of the dropout bench with resistance extraction as well gave
+this is carried by hand. The CI run's worst dropout on the extracted core is 36.7 mV (ss, -40 C),
+so the budget with the wiring is 39.6 mV against the specification's 120 mV. A hand run of the dropout bench with resistance extraction as well gave
 36.0 mV at typical against 33.8 mV with capacitance only (signoff sim on a scratch copy of the
 configuration with parasitics "rc"). With resistance extraction the selftest bench at typical had
 not finished after 11 minutes, against 5.5 minutes with capacitance only, so CI stays with
