@@ -1,6 +1,4 @@
-# Writes a PNG of a drawn cell with the kit's layer colours
-#
-# Usage: $PYTHON_EXE layout/picture.py GDS PNG
+# PNG of a drawn cell in the kit's layer colours
 
 import os
 import sys

@@ -1,9 +1,7 @@
-# Adds the nSD and EXTBlock layers that Magic leaves out of rhigh resistors
-#
-# Usage: $PYTHON_EXE layout/rhigh_marks.py GDS
-# Edits GDS in place. Each cell that Magic's rhigh generator made (its name starts with rhigh_)
-# gets nSD (7/0) over its pSD (14/0), and EXTBlock (111/0) over the same area widened by 0.02 um
-# on each side, as the kit's own PCell draws them.
+# Adds the nSD and EXTBlock layers that Magic leaves out of rhigh resistors, in place
+
+# Magic's rhigh cells are named rhigh_*. Both layers go over the cell's pSD, EXTBlock widened
+# by 0.02 um a side, as the kit's own PCell draws them.
 
 import sys
 

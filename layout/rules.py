@@ -1,8 +1,4 @@
-# Our own measurement of two SG13G2 layout rules on a drawn cell: LU.b and wide-metal spacing
-#
-# Usage: $PYTHON_EXE layout/rules.py LAYOUT [TOPCELL]
-# LAYOUT is anything KLayout reads (GDS, or GDS text for the tests). Prints one line per rule with
-# its worst figure and verdict, and exits 1 when a rule fails or the layout can't be read.
+# Our own measurement of SG13G2's LU.b and wide-metal spacing on a drawn cell
 
 import math
 import sys
