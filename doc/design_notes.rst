@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each design failure met while building Phelio, with its cause and the fix that went in. Every
-figure here is from the schematic unless its section says that it comes from the drawn core's
-extracted netlist, and each names its run. A hand run is ngspice on the netlists
+figure here is from the schematic unless it says that it comes from the drawn core's extracted
+netlist or its layout, and each names its run. A hand run is ngspice on the netlists
 of spice/ at the sign-off corners, either the core alone with an ideal 50 pF and current load or
 one block alone. A bench run is `signoff sim signoff/phelio.toml BENCH`. The CI run is
 `signoff run signoff/phelio.toml` as .ci/run calls it.
@@ -259,20 +259,23 @@ pair is interdigitated the same way. The divider's five rhigh units stand side b
 dummy at each end, the top unit in the middle, and the feed-forward MIM beside them. The Miller
 capacitor is nine 21 x 21 um units, because Magic's generator draws no MIM over 30 um a side.
 The schematic lists the same nine units, which add 0.3 % of perimeter capacitance (5.984 pF
-against 5.964 pF, ngspice AC runs of the two forms at typical). The core is 18400 um2.
+against 5.964 pF, hand ngspice AC runs of the two schematic forms at typical). The drawn core is
+18400 um2 (area reported by `signoff run signoff/phelio_core.toml` in the CI run).
 
 The divider's top is taken from the vout pin on a wire of its own, so the bus between the pass
 device and the pin is inside the loop and costs no accuracy. It does add to the dropout. The
-layout scripts compute the resistance from the drawn geometry with the worst-case sheet and via
+layout scripts compute the resistance from the drawn geometry (printed by `make layout`) with
+the worst-case sheet and via
 resistance of the SG13G2 Process Specification (sections 2.13 and 2.14): 0.27 Ohm in each of the
 pass device's vin and vout straps, most of it in the via2 columns, 0.88 Ohm along the vout bus
 and 0.02 Ohm in the vin bus, 2.9 mV at 2 mA in all. The benches use capacitance extraction, so
-this is carried by hand. The CI run's worst dropout on the extracted core is 36.7 mV (ss, -40 C),
-so the budget with the wiring is 39.6 mV against the specification's 120 mV. A hand run of the dropout bench with resistance extraction as well gave
-36.0 mV at typical against 33.8 mV with capacitance only (signoff sim on a scratch copy of the
-configuration with parasitics "rc"). With resistance extraction the selftest bench at typical had
-not finished after 11 minutes, against 5.5 minutes with capacitance only, so CI stays with
-capacitance extraction.
+this is carried by hand. The CI run's worst dropout on the extracted core is 36.7 mV (ss,
+-40 C), so the budget with the wiring is 39.6 mV against the specification's 120 mV. On the
+extracted core, a dropout bench run at typical with resistance extraction as well gave 36.0 mV
+against 33.8 mV with capacitance only (signoff sim on a scratch copy of the configuration with
+parasitics "rc"). With resistance extraction the selftest bench at typical had not finished
+after 11 minutes, against 5.5 minutes with capacitance only, so CI stays with capacitance
+extraction.
 
 Layout failures met on the way:
 

@@ -74,13 +74,14 @@ design and the run that covers it.
        after a whole run.
      - own rows selftest_catches_low_ref and selftest_done_low_ref.
    * - With no load on vout but the divider's 2 uA, the output pole falls below the loop's
-       unity-gain frequency and the margin is -17 degrees at ss, -40 C. The tester leaves the
-       part unloaded, and the self-test ends by dropping code 15, after which vout ran in a
-       0.23 MHz limit cycle of 106 mV.
+       unity-gain frequency and the margin is -17 degrees at ss, -40 C (loop bench at iload=0,
+       schematic). The tester leaves the part unloaded, and the self-test ends by dropping code
+       15, after which vout ran in a 0.23 MHz limit cycle of 106 mV (selftest bench run past
+       done at ss, -40 C, schematic).
      - serious
      - A 16 uA bleed on vout in the test load block, mirrored from the filtered bias, gives
-       about 30 degrees at zero external load and costs no row. The quiescent current rises to
-       34.6 uA of the 40 uA allowed.
+       28.9 to 31.6 degrees at zero external load and costs no row. The quiescent current rises
+       to 34.6 uA of the 40 uA allowed (both from the CI run, extracted core).
      - loop bench at iload=0, every corner (own row loop_zero_load). iq at typical.
    * - The binding rows are judged on the schematic core, so drawn wiring (for example 15 Ohm
        in the pass device's vin and vout paths, 30 mV of extra dropout at 2 mA) would go unseen.

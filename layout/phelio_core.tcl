@@ -35,9 +35,10 @@ proc core_via {x1 y1 x2 y2} {
     rect via3 $x1 $y1 $x2 $y2
 }
 
-foreach block {phelio_ea phelio_pass phelio_cm phelio_div} {
-    draw_$block
-}
+set ea_width [lindex [draw_phelio_ea] 0]
+set div_width [lindex [draw_phelio_div] 2]
+draw_phelio_pass
+draw_phelio_cm
 
 load phelio_core
 box values 0 0 0 0
@@ -54,7 +55,7 @@ core_place phelio_pass $pass_x $pass_y
 core_place phelio_cm $cm_x 0
 
 # vss: the EA's and the divider's bottom rails
-rect metal3 39.4 0 $ea_x 1.5
+rect metal3 $div_width 0 $ea_x 1.5
 
 # vin: the pass device's strap up to a bus, the EA's top rail up to it on metal4 over vout
 rect metal3 101.6 77.6 124.4 86
@@ -79,7 +80,7 @@ core_via 7.25 77 8.75 78.2
 
 # gate: the EA's output up the channel, across to the Miller capacitor, and over the pass
 # device's vin strap to its gate pin on the left
-set out_x [expr {$ea_x + 78.18}]
+set out_x [expr {$ea_x + $ea_width}]
 rect metal3 $out_x 39.4 126.5 40.6
 core_via 125 39.4 126.5 40.6
 rect metal4 125 39.4 126.5 80.5
