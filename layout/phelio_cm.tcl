@@ -7,7 +7,9 @@ proc draw_phelio_cm {} {
     # Columns of three units each (the generator joins plates along a column). Between the
     # left and middle columns a 2.8 um channel holds both via stacks, so that everything above
     # metal3 stays inside the capacitor; the middle and right columns sit at the MIM spacing.
-    set column_w 22.2
+    set unit_w 21
+    set unit_l 21
+    set column_w [expr {$unit_w + 1.2}]
     set channel 2.8
     set gap 0.6
     set xa 0
@@ -15,17 +17,17 @@ proc draw_phelio_cm {} {
     set xc [expr {$xb + $column_w + $gap}]
     foreach name {xca xcb xcc} x [list $xa $xb $xc] {
         box values 0 0 0 0
-        magic::gencell sg13g2::cap_cmim $name w 21 l 21 nx 1 ny 3
+        magic::gencell sg13g2::cap_cmim $name w $unit_w l $unit_l nx 1 ny 3
         select cell $name
         move to ${x}um 0um
     }
     select cell xca
     set height [lindex [box values] 3]
 
-    # MIM rows of a column, from its lower edge: 0.9 um up, 21 um tall, 22.8 um pitch
+    # MIM rows of a column, from its lower edge: 0.9 um up, 1.8 um apart
     set rows {}
     for {set row 0} {$row < 3} {incr row} {
-        lappend rows [expr {0.9 + 10.5 + $row * 22.8}]
+        lappend rows [expr {0.9 + $unit_l / 2.0 + $row * ($unit_l + 1.8)}]
     }
 
     # middle and right columns: bottom plates joined over the whole gap, top plates by a tab per row
