@@ -18,7 +18,7 @@ VERILATOR_FLAGS := --top-module $(COSIM_TOP) -Wall
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout model rules layout-png plots sim test unit signoff crossings logic-bench flow-bench
+.PHONY: all cosim layout model rules layout-png plots datasheet-table sim test unit signoff crossings logic-bench flow-bench
 
 all: cosim layout model
 
@@ -107,6 +107,11 @@ plots: all
 # the sequencer through the kit's ORFS flow, printing the flow bench's figures
 flow-bench:
 	tclsh flow/run.tcl
+
+# the datasheet's tables from the last signoff run of signoff/phelio.toml; RUN names that run
+datasheet-table:
+	test -n "$(RUN)" || { echo 'name the run: make datasheet-table RUN="..."' >&2; exit 1; }
+	tclsh doc/datasheet_table.tcl $(BUILD)/signoff/phelio/spec "$(RUN)"
 
 # main job: the whole circuit at typical, powered up and running its self-test
 sim: all

@@ -287,3 +287,48 @@ Layout failures met on the way:
   cell was the ring's, so the body got no marks. The EA's p-tap ring stands in for the guard.
 - After a Magic `drc check` in the same session, the rhigh cells were written without their pSD,
   so the GDS is written before any DRC in Magic.
+
+Behavioural model
+-----------------
+
+model/phelio_ldo.va takes every parameter from held-node simulations of the extracted core at
+the corner in hand (model/characterise.tcl, the model bench). Four versions were run at typical
+before it settled, each through ``signoff sim signoff/phelio.toml model`` against the extracted
+core with the output capacitor in the same surroundings.
+
+- The first version put the dropout 3 mV high (36.8 mV against 33.8 mV). Its pass device lost 5
+  to 8 % of current in triode, and its output-swing limit was taken from a sweep at full
+  overdrive. Channel-length modulation now acts only beyond vdsat, and the swing limit is taken
+  where the EA balances at a small overdrive, which is where the loop leaves the gate in
+  dropout.
+- Supply feed-through and output conductance that followed the gate level linearly let ngspice
+  settle on an operating point with the gate at about 550 kV, and the loop gain never crossed
+  0 dB. The feed-through is now bounded by tanh of the gate's excursion, and the output
+  conductance is an exponential of it.
+- The swing limit's own conductance was first counted twice, once in the limit and once in the
+  fitted output conductance, which put the model 0.4 mV off the transistors at ff, 105 C. It is
+  now taken off before the fit.
+- With an ideal current sink on vout and the pass device off, vout below ground is also a DC
+  solution. At ss, -40 C a hand deck of the transistors at 2 mA from 1.32 V settled with vout at
+  -7.3 V, so every load deck of the model bench starts from vout at 1 V (.nodeset).
+
+The model then follows the extracted core within 1.5 uV over 0.1 to 2 mA at typical, and its
+phase margin, dropout and rejection lie within 0.7 degrees, 1 mV and 0.4 dB of hand decks of the
+extracted core in the model's surroundings at all three corners. Those hand decks were not
+kept. The model bench leaves out the test load and its 16 uA bleed, the comparators, the mux and
+the wiring between blocks, so at typical its phase margin is about 1 degree under the loop bench's at 0.1 mA
+and 2 degrees over it at 2 mA.
+
+Sequencer
+---------
+
+The sequencer's testbench in Icarus (tb/) found no fault in phelio_seq. Two tool matters came up
+on the way. Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known, so
+the testbench takes the reduction XOR and compares it with 1'bx. vvp exits 0 when a testbench is
+stopped by its watchdog or by an early $finish, so `make logic-bench` accepts a run only when its
+log ends with the testbench's own end line.
+
+The flow bench's worst setup slack is the 10 ns bound on the asynchronous rst_n, not a clocked
+path. The worst clocked path (start to tl[0]) has 97.9 ns of slack in the flow's final report
+of the CI run. The flow added one hold buffer after the
+clock tree, on the path from start.

@@ -399,14 +399,6 @@ proc model::worst_margin {pairs} {
 
 # Phase margin from the two Middlebrook injections written as in the loop bench
 proc model::loop_margin {voltage_path current_path} {
-    set voltage [measure::read $voltage_path]
-    set current [measure::read $current_path]
-    set frequencies [measure::scale $voltage]
-    if {$frequencies ne [measure::scale $current]} {
-        error "the two injections were run at different frequencies"
-    }
-    set gains [loop_gain [complex_column $voltage forward] [complex_column $voltage return] \
-        [complex_column $current probe]]
-    lassign [bode $gains] magnitudes phases
+    lassign [loop_response $voltage_path $current_path] frequencies magnitudes phases
     return [lindex [phase_margin $frequencies $magnitudes $phases] 0]
 }

@@ -133,17 +133,22 @@ proc complex_column {data name} {
     return $values
 }
 
-measure::main {
-    set voltage [measure::read [file join [measure::run_dir] voltage.txt]]
-    set current [measure::read [file join [measure::run_dir] current.txt]]
+# Frequencies, loop gain in dB and phase in degrees from the two injections' wrdata files
+proc loop_response {voltage_path current_path} {
+    set voltage [measure::read $voltage_path]
+    set current [measure::read $current_path]
     set frequencies [measure::scale $voltage]
     if {$frequencies ne [measure::scale $current]} {
         error "the two injections were run at different frequencies"
     }
-
     set gains [loop_gain [complex_column $voltage forward] [complex_column $voltage return] \
         [complex_column $current probe]]
-    lassign [bode $gains] magnitudes phases
+    return [list $frequencies {*}[bode $gains]]
+}
+
+measure::main {
+    lassign [loop_response [file join [measure::run_dir] voltage.txt] \
+        [file join [measure::run_dir] current.txt]] frequencies magnitudes phases
 
     lassign [phase_margin $frequencies $magnitudes $phases] margin unity
     measure::emit pm_deg $margin

@@ -1,0 +1,595 @@
+Phelio datasheet
+================
+
+Phelio is a 1.000 V, 2 mA low-dropout regulator for the clock and data-recovery domain of an
+optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. It needs no external
+capacitor. It runs from the 1.2 V core rail, which may sag to 1.14 V, and feeds the CDR and VCO
+bias with loads from 0.1 to 2 mA. A self-test on the chip steps a known load and judges the
+output against a window, so a production tester can check load regulation with a few digital
+pins and two reference levels instead of a precision load.
+
+The regulator is an NMOS-input symmetrical OTA driving a common-source PMOS pass device, with a
+6 pF MIM Miller capacitor from the output to the pass gate and a 50 pF MIM output capacitor. An
+rhigh divider (one top unit to four bottom units, with a feed-forward capacitor across the top
+unit) feeds 0.8 V back against the 0.8 V reference. The self-test hardware adds a test load of
+four binary-weighted NMOS sinks, two window comparators on the feedback node and an analog test
+mux. A small SystemVerilog sequencer (phelio_seq) runs the test.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the
+extracted layout, the schematic or the Verilog-A model. "Extracted" means that the core (error
+amplifier, pass device, Miller capacitor and divider) is simulated from its drawn layout with
+wiring capacitance, while the output capacitor, the test load, the comparators and the mux are
+schematics with estimated wire loads. "Schematic" means a bench of one undrawn block alone.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - pin
+     - direction
+     - function
+   * - vin, vss
+     - supply
+     - 1.2 V core rail and ground, which feed every analog block
+   * - vout
+     - output
+     - 1.000 V for loads of 0.1 to 2 mA
+   * - vref
+     - input
+     - 0.800 V reference, a MOS gate
+   * - ibias
+     - input
+     - 10 uA bias current, sunk by an NMOS diode
+   * - clk
+     - input
+     - 5 MHz clock for the comparators and the sequencer
+   * - vlo, vhi
+     - input
+     - window levels for the self-test, 0.76 V and 0.84 V
+   * - rst_n, start
+     - input
+     - sequencer reset (active low) and start
+   * - done, pass
+     - output
+     - self-test finished, and 1 when the part passed
+   * - msel1, msel0
+     - input
+     - test mux select
+   * - atest
+     - output
+     - analog test pin
+
+Inside the IP the sequencer drives test_en and tl[3:0] into the analog macro and takes flag_lo
+and flag_hi back. These nets are not pins of the IP.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply vin
+     - 1.14
+     - 1.20
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - load current
+     - 0.1
+     -
+     - 2.0
+     - mA
+   * - reference vref
+     -
+     - 0.800
+     -
+     - V
+   * - bias current into ibias
+     -
+     - 10
+     -
+     - uA
+   * - clock, during the self-test
+     -
+     - 5
+     -
+     - MHz
+   * - window levels vlo and vhi
+     -
+     - 0.76 and 0.84
+     -
+     - V
+
+The load range starts at 0.1 mA because the output pole falls below the loop's unity-gain
+frequency at lighter loads. A 16 uA bleed inside the test load keeps the loop stable with no
+load at all (28.9 degrees of phase margin or more in the CI run's loop bench at zero load, on
+the extracted core), so an unloaded part on the tester or after the self-test does not
+oscillate. Below 0.1 mA the margin is not held to the 50 degrees of the table below.
+
+Electrical characteristics
+--------------------------
+
+The table gives each figure's least and greatest value over the three sign-off corners (tt,
+1.20 V, 27 C; ss, 1.14 V, -40 C; ff, 1.32 V, 105 C), over the conditions listed, and over the 40
+mismatch seeds where the condition says so. The typical value is the one at tt, 1.20 V, 27 C
+without mismatch, the worst of its conditions. The tables are written by ``make
+datasheet-table`` (doc/datasheet_table.tcl) from what each bench printed in the run that they
+name.
+
+.. electrical table: written by doc/datasheet_table.tcl, do not edit by hand
+
+Figures from the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 8 8 8 14 7 11
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - unit
+     - view
+   * - output error after power-up
+     - 1 mA, vin ramped in 10 us
+     - 0.002089
+     - 0.1827
+     - 1.892
+     - 30 max
+     - mV
+     - extracted
+   * - output error
+     - 0.1 to 2 mA
+     - 0.0544
+     - 0.2712
+     - 2.508
+     - 30 max
+     - mV
+     - extracted
+   * - output error, mismatch
+     - 0.1 to 2 mA, 40 seeds at each corner
+     - 0.0837
+     - -
+     - 7.944
+     - 30 max
+     - mV
+     - extracted
+   * - load regulation
+     - 0.1 to 2 mA
+     - 0.0431
+     - 0.07352
+     - 0.4273
+     - 
+     - mV/mA
+     - extracted
+   * - dropout
+     - 2 mA
+     - 29.42
+     - 34.02
+     - 36.7
+     - 120 max (stretch 80)
+     - mV
+     - extracted
+   * - phase margin
+     - 0.1, 0.3, 1 and 2 mA
+     - 57.54
+     - 61.81
+     - 79.26
+     - 50 min
+     - deg
+     - extracted
+   * - unity-gain frequency
+     - 0.1, 0.3, 1 and 2 mA
+     - 1.724
+     - 1.986
+     - 2.145
+     - 
+     - MHz
+     - extracted
+   * - phase margin, no external load
+     - 16 uA bleed and divider only
+     - 28.93
+     - 28.93
+     - 31.6
+     - 25 min (own row)
+     - deg
+     - extracted
+   * - phase margin, test mux on
+     - vout, fb or gate on atest with 20 pF, 0.1 and 2 mA
+     - 57.56
+     - 61.83
+     - 79.51
+     - 50 min (own row)
+     - deg
+     - extracted
+   * - undershoot
+     - 0.1 to 2 mA in 1 us
+     - 24.25
+     - 30.92
+     - 39.86
+     - 100 max
+     - mV
+     - extracted
+   * - overshoot
+     - 2 to 0.1 mA in 1 us
+     - 27.86
+     - 34.84
+     - 42.86
+     - 
+     - mV
+     - extracted
+   * - power-up overshoot
+     - 1 mA, vin ramped in 10 us
+     - 45.52
+     - 55.42
+     - 70.26
+     - 
+     - mV
+     - extracted
+   * - supply rejection
+     - 1 kHz, 2 mA, vin 1.2 and 1.32 V
+     - 48.39
+     - 60.5
+     - 64.83
+     - 40 min
+     - dB
+     - extracted
+   * - supply rejection
+     - 1 MHz, 2 mA, vin 1.2 and 1.32 V
+     - 5.184
+     - 5.883
+     - 7.425
+     - 20 min (stretch)
+     - dB
+     - extracted
+   * - quiescent current
+     - test off, bench bias excluded
+     - 34.63
+     - 34.63
+     - 34.63
+     - 40 max, typical only
+     - uA
+     - extracted
+   * - test load, code 1
+     - vout 0.95 to 1.05 V
+     - 0.1176
+     - 0.1187
+     - 0.1326
+     - 0.100 min (own row)
+     - mA
+     - schematic
+   * - test load, code 15
+     - vout 0.95 to 1.05 V, and ff at -40 C
+     - 1.749
+     - 1.841
+     - 1.974
+     - 2.000 max (own row)
+     - mA
+     - schematic
+   * - vout movement, mux selecting
+     - pin at 0 V or 1.0 V, msel stepped
+     - 8.161
+     - 8.164
+     - 9.543
+     - 30 max (own row)
+     - mV
+     - extracted
+   * - comparator trip error
+     - fb through the divider's resistance
+     - 0.5
+     - 0.5
+     - 0.5
+     - 3 max (own row)
+     - mV
+     - schematic
+   * - comparator kickback on fb
+     - during a decision
+     - 0.1416
+     - 0.1416
+     - 0.1851
+     - 2 max (own row)
+     - mV
+     - schematic
+   * - comparator decision time
+     - 5 mV overdrive
+     - 5.01
+     - 5.01
+     - 7.278
+     - 20 max (own row)
+     - ns
+     - schematic
+   * - self-test verdict, good part
+     - 1 is pass
+     - 1
+     - 1
+     - 1
+     - 1
+     - 
+     - extracted
+   * - self-test verdict, vref + 60 mV
+     - 1 is pass
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+     - extracted
+   * - self-test verdict, vref - 60 mV
+     - 1 is pass, typical only
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+     - extracted
+   * - fb while judged, good part
+     - lowest over the judged clocks
+     - 799.7
+     - 799.9
+     - 801.2
+     - 
+     - mV
+     - extracted
+   * - 
+     - highest over the judged clocks
+     - 800.4
+     - 800.5
+     - 802.3
+     - 
+     - mV
+     - extracted
+
+.. end of electrical table
+
+Curves
+------
+
+The curves are made by ``make plots`` (doc/plots.tcl), which runs ``signoff sim`` on each bench
+at the corners shown and plots what the bench wrote. They show the extracted core with the other
+blocks as schematics, except where a caption says otherwise.
+
+.. figure:: plots/load_regulation.png
+
+   Output voltage against load at the three corners (load bench).
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain and phase at 0.1 and 2 mA, typical corner, with the loop broken at fb (loop bench).
+   The unity-gain frequency is about 2 MHz. The CI run gave 61.8 degrees of phase margin at
+   0.1 mA and 76.6 degrees at 2 mA at this corner.
+
+.. figure:: plots/psrr.png
+
+   Supply rejection at 2 mA from the 1.2 V rail (psrr bench). The rejection falls with the loop
+   gain above a few kHz and is 5.2 to 6.7 dB at 1 MHz from this rail in the CI run, well short
+   of the 20 dB stretch row.
+
+.. figure:: plots/load_step.png
+
+   Load step from 0.1 to 2 mA and back with 1 us edges (step bench). The CI run gave 30.9 mV of
+   undershoot at typical and 39.9 mV at ff, 105 C.
+
+.. figure:: plots/powerup.png
+
+   Power-up with vin ramped from 0 to 1.2 V in 10 us at 1 mA (powerup bench). vout follows vin
+   until the loop takes over. In the CI run it overshot by 55 mV at typical and stayed within
+   30 mV of 1.000 V from 10.4 us on, as the ramp ends.
+
+.. figure:: plots/selftest.png
+
+   A self-test run on a good part (selftest bench, sequencer co-simulated with Verilator). fb
+   dips at each load step and is back inside the window long before each code is judged. The
+   swing after done comes from the test load being dropped at once.
+
+.. figure:: plots/model_agreement.png
+
+   Output voltage against load from the Verilog-A model and from the extracted core with the
+   output capacitor in the same surroundings, typical corner (model bench).
+
+Self-test
+---------
+
+The self-test runs with no external load on vout. A rising edge on start (sampled on clk)
+begins a run. The sequencer raises test_en with the load code tl at 1, so the loop always carries at
+least one LSB (0.125 mA) while it is judged, and then steps tl through 1, 2, 4, 8 and 15. Each
+code lasts 20 clocks. The first 16 clocks (3.2 us at 5 MHz) let the loop settle after the step,
+and in the last 4 both flags must be high. flag_lo is high while fb is above vlo, and flag_hi
+while fb is below vhi, so the output must lie within 50 mV of 1.000 V. After code 15 the
+sequencer drops test_en and tl together and raises done, with pass high only if every judged
+flag was high. A run takes 100 clocks (20 us). A start held high runs the test once. A start
+seen during a run is ignored, and rst_n stops a run at once. The loads in the table are the
+test load bench's at typical in the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - clocks after test_en rises
+     - tl
+     - load at typical, vout at 1.0 V
+   * - 0 to 19
+     - 1
+     - 0.121 mA
+   * - 20 to 39
+     - 2
+     - 0.242 mA
+   * - 40 to 59
+     - 4
+     - 0.484 mA
+   * - 60 to 79
+     - 8
+     - 0.966 mA
+   * - 80 to 99
+     - 15
+     - 1.805 mA
+
+The comparators are biased and clocked only while test_en is high, and each has a static
+preamplifier in front of its StrongARM latch, so that the latch's kickback never reaches fb. Their
+input offset sigma over 10 mismatch seeds at typical is 1.76 mV for the low comparator and
+1.03 mV for the high one (cmp bench in the CI run, schematic, as `signoff run` reports it).
+
+The self-test catches an output that leaves the window at any code from 0.125 to 1.875 mA: a
+weak or open pass device, a broken divider, an error amplifier that has lost its gain or gained
+a large offset, and a reference or bias that is far off. It reports fail on a good part whose
+reference is raised by 60 mV at every corner, and lowered by 60 mV at typical (selftest bench in
+the CI run). It cannot see errors smaller
+than the window, so it does not check the 30 mV accuracy of the specification. It says nothing
+about stability beyond the settling that ends before the judged clocks, nothing about supply
+rejection, line regulation or quiescent current, and nothing about loads above 1.875 mA. The
+test mux is not exercised.
+
+Test mux
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - msel1 msel0
+     - atest
+     - path
+   * - 00
+     - open
+     - normal operation
+   * - 01
+     - vout
+     - 200 kOhm of rhigh and a transmission gate
+   * - 10
+     - fb
+     - 10 MOhm of rhigh and a transmission gate
+   * - 11
+     - gate
+     - 2 MOhm of rhigh and a transmission gate
+
+The select is decoded break-before-make. The series resistors keep the tester's pin (ESD pair
+and 20 pF) out of the loop, so the phase margin stays above 50 degrees with any input selected,
+and a pin left charged at 0 V or 1.0 V moves vout by less than 30 mV when it is selected (loop
+and mux benches, own rows). Read fb and gate with a high-impedance probe, because the series
+resistance divides against the tester's own load.
+
+Behavioural model
+-----------------
+
+model/phelio_ldo.va is a Verilog-A model of the core with its output capacitor, compiled by
+OpenVAF for ngspice. Its ports are vin, vss, vout, vref, fb and fb_ea (tie fb to fb_ea, as the
+macro does, or break the loop between them). The model bench (model/characterise.tcl) takes every
+parameter from simulations of the extracted core at the corner in hand: the error amplifier's
+transconductance, output resistance, offset, output swing and mirror pole, the gate and Miller
+capacitances, the pass device's current against its source-gate and source-drain voltages, the
+divider, the output capacitance and the supply feed-through. The dominant pole, the output pole
+and the Miller zero come out of the model's node equations.
+
+.. model table: written by doc/datasheet_table.tcl, do not edit by hand
+
+Figures of the model bench in the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores). They come from the model, with its
+parameters taken from the extracted core at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v32_105c
+   * - output against load, largest difference from the extracted core (mV)
+     - 0.001529
+     - 0.005477
+     - 0.06788
+   * - phase margin, worst of 0.1 and 2 mA (deg)
+     - 60.98
+     - 61.72
+     - 56.48
+   * - dropout at 2 mA (mV)
+     - 32.96
+     - 36.29
+     - 28.23
+   * - supply rejection at 1 kHz, 2 mA, at the corner's vin (dB)
+     - 60.47
+     - 60.93
+     - 53.58
+
+.. end of model table
+
+The specification holds the model's output against load within 5 mV of the transistors at
+typical. The transistors in that comparison are the extracted core with phelio_cout in the
+load bench's surroundings, swept from 0.1 to 2 mA. The model's phase margin and dropout are
+also held to the specification's 50 degrees and 120 mV at every corner (own rows), which is how
+the planted fault with a Miller capacitor of a tenth its size is caught. In the same run the
+loop bench on the whole macro gave 61.8, 63.8 and 57.5 degrees at tt, ss and ff (worst of 0.1 and
+2 mA), and the dropout bench 34.0, 36.7 and 29.4 mV.
+
+The model is meant for long records that the transistors would make too slow, such as system
+simulations of the CDR supply. It leaves out the test load and its bleed, the comparators, the
+test mux and the wiring between blocks, and it has no noise.
+
+Sequencer
+---------
+
+phelio_seq is synthesised and routed with the kit's stock OpenROAD flow (flow/, ``make
+flow-bench``) at 5 MHz with a 5 % derate, timed at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) standard-cell corners. In the CI run the flow bench synthesised 81 cells, 14 of them
+flip-flops, and placed 99 instances with the flow's own buffers and tap cells on an
+11446 um2 die. The worst setup slack is on the 10 ns bound that the constraints put on the
+asynchronous rst_n. The worst clocked path (start to tl[0]) has 97.9 ns of slack in the flow's
+own final report.
+
+.. sequencer table: written by doc/datasheet_table.tcl, do not edit by hand
+
+Figures of the logic and flow benches in the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores). The first two come from the
+RTL in Icarus, the others from the routed layout in OpenROAD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - figure
+     - value
+     - limit
+   * - failed checks in the testbench
+     - 0
+     - 0
+   * - outputs unknown after reset
+     - 0
+     - 0
+   * - worst setup slack, slow and fast, 5 % derate (ns)
+     - 9.052
+     - 0 min
+   * - worst hold slack, slow and fast, 5 % derate (ns)
+     - 0.1152
+     - 0 min
+   * - routing and antenna violations
+     - 0
+     - 0
+
+.. end of sequencer table
+
+Layout
+------
+
+The core is drawn in Magic from the kit's device generators and measures 200 x 92 um
+(18400 um2). The error amplifier's input pair is common-centroid over two rows, its mirrors are
+interdigitated, the divider's units sit between dummies, the pass device is a 40-finger array and
+the Miller capacitor sits beside it as nine 21 um MIM units. The divider's top is taken from the
+vout pin on its own wire. DRC is clean in the kit's deck and LVS matches
+(``signoff run signoff/phelio_core.toml``). The output capacitor, the test load, the comparators
+and the mux are not drawn yet.
+
+.. figure:: phelio_core_layout.png
+
+   The drawn core (``make layout-png``, from the GDS that ``make layout`` writes).

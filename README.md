@@ -27,6 +27,10 @@ comparators and the test mux. The self-test sequencer (phelio_seq) is SystemVeri
 the benches through ngspice's d_cosim with Verilator. Inside the macro fb and fb_ea are one net;
 the loop bench breaks it there.
 
+The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, the electrical table
+over corners and mismatch, the main curves, the self-test, the test mux, the behavioural model
+and the layout.
+
 The core is drawn in Magic from the kit's device generators (layout/, picture below), and every
 bench simulates its extracted netlist with the other blocks as schematics. The EA's input pair is
 common-centroid over two rows, the divider's units sit between dummies, and the divider's top is
@@ -46,12 +50,14 @@ up, not in between, and below 0.1 mA it is not held to the specification's 50 de
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/phelio.toml` (the CI run of
-`make test` on a clean clone, 16 minutes on 8 cores), at the three corners tt, 1.20 V, 27 C;
-ss, 1.14 V, -40 C; and ff, 1.32 V, 105 C. The core (EA, pass device, Miller capacitor and
-divider) is its extracted layout with wiring capacitance. The output capacitor, the test load,
-the comparators and the mux are schematics with estimated wire loads. The worst corner is
-given.
+Every figure below comes from one run of `signoff run signoff/phelio.toml`, the CI run of
+`make test` on a clean clone at commit 6c0e9f5 (12 minutes on 8 cores), at the three corners tt,
+1.20 V, 27 C; ss, 1.14 V, -40 C; and ff, 1.32 V, 105 C. The core (EA, pass device, Miller
+capacitor and divider) is its extracted layout with wiring capacitance. The output capacitor,
+the test load, the comparators and the mux are schematics with estimated wire loads. Model rows
+come from the Verilog-A model with its parameters taken from the extracted core at the same
+corner. The worst corner is given. doc/datasheet.rst has the least, typical and greatest value
+of each figure from the same run.
 
 | figure | limit | worst | where |
 |---|---|---|---|
@@ -70,23 +76,48 @@ given.
 | phase margin with the test mux on and 20 pF on atest | 50 deg | 57.6 deg | ff, 0.1 mA, fb |
 | phase margin with no external load (own row) | 25 deg | 28.9 deg | tt |
 | vout movement while the mux selects | 30 mV | 9.5 mV | ff |
-| comparator trip error, kickback on fb | 3 mV, 2 mV | 0.5 mV, 0.19 mV | tt, ff |
+| comparator trip error, kickback on fb | 3 mV, 2 mV | 0.5 mV, 0.19 mV | every corner, ff |
 | comparator offset sigma, 10 seeds | 3 mV | 1.8 mV | tt |
 | test load code 1 and code 15 | 0.100 mA min, 2.000 mA max | 0.118 mA, 1.841 mA | ss, tt |
 | test load code 15 at ff, 1.32 V, -40 C | 2.000 mA max | 1.974 mA | ff, -40 C |
 | test load code 1 at typical (LSB 0.125 mA) | 0.119 to 0.131 mA | 0.121 mA | tt only |
+| model output against the extracted core, 0.1 to 2 mA | 5 mV | 0.0015 mV | tt only |
+| model phase margin, worst of 0.1 and 2 mA (own row) | 50 deg | 56.5 deg | ff |
+| model dropout at 2 mA (own row) | 120 mV | 36.3 mV | ss |
+| sequencer testbench, failed checks | 0 | 0 | logic bench |
+| sequencer outputs unknown after reset | 0 | 0 | logic bench |
+| sequencer setup and hold slack, slow and fast, 5 % derate | 0 ns min | 9.05 ns, 0.115 ns | flow bench |
+| sequencer routing and antenna violations | 0 | 0 | flow bench |
 
-The core's own configuration (`signoff run signoff/phelio_core.toml` in the same CI run) gives
-zero DRC errors in the kit's deck, an LVS match, and the extracted core alone holding 1.000 V
-within 1.9 mV at 1 mA (ff). The wiring resistance of the drawn straps and buses is not in the
-extraction. The layout scripts compute it from the drawn geometry (`make layout`), 2.9 mV at
-2 mA, and the design notes carry it into the dropout. The blocks' shortest benches were also run once at the crossings of the specified ranges
-(doc/crossings.rst, schematic core), and every row held there after the test load was mended.
+The same run caught all three planted faults of the macro: the EA's inputs swapped in schematic
+and layout (regulates_typ, 1000 mV), the Miller capacitor's units drawn and netlisted a tenth of
+their width (the model's phase margin, -19.5 deg at ff), and the sequencer judging flag_lo alone
+(8 failed checks). The core's own configuration (`signoff run signoff/phelio_core.toml`) gives
+zero DRC errors in the kit's deck, an LVS match, the extracted core alone holding 1.000 V within
+1.9 mV at 1 mA (ff), and catches its planted layout fault (the Kelvin via left out). Both
+configurations end in SIGNOFF PASS.
 
-Not built yet, and listed in signoff/pending: the Verilog-A model, the sequencer's own bench,
-reset test and routed flow, the datasheet, and the two planted faults that come with the model
-and the logic. The 1 MHz rejection row is a stretch row and gates nothing. We did not expect the
-first cut to meet it, because the gate does not follow vin above the loop's bandwidth.
+The wiring resistance of the drawn straps and buses is not in the extraction. The layout
+scripts compute it from the drawn geometry (`make layout`), 2.9 mV at 2 mA, and the design
+notes carry it into the dropout. The blocks' shortest benches were also run once at the
+crossings of the specified ranges (doc/crossings.rst, schematic core), and every row held there
+after the test load was mended.
+
+The Verilog-A model (model/phelio_ldo.va) takes every parameter from held-node simulations of
+the extracted core at the corner in hand, in the model bench (model/characterise.tcl), and is
+then run against the extracted core over the load range. The sequencer has its own testbench and
+reset test in Icarus (tb/, the logic bench). The testbench runs phelio_seq around a behavioural
+model of the window flags, in which vout follows the load code with the model's load regulation
+and dips after each step, and faults can be injected at a given code or clock. It checks the
+verdict and the whole sequence of a good part, a low or a high output at each code, stuck flags,
+flags that drop while settling or on a judged clock, start held high or pulsed again during a
+run, and a reset in mid-run. The reset test drives start and the flags unknown, resets with and
+without a running clock, and counts the output bits that are still unknown. The sequencer is
+routed by the kit's stock OpenROAD flow (flow/, the flow bench) at 5 MHz.
+
+Every locked row is met. The 1 MHz rejection row is a stretch row and gates nothing. We did not
+expect the first cut to meet it, because the gate does not follow vin above the loop's
+bandwidth.
 
 ## Pins
 
@@ -107,23 +138,27 @@ first cut to meet it, because the gate does not follow vin above the loop's band
 
 ## Using it
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Magic, Tcl 8.6, GNU make,
-Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the
-sign-off command `signoff`, which judges every figure against the specification. Only a run
-whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
-stands in signoff/pending.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, OpenVAF,
+Magic, Tcl 8.6, GNU make, Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under
+`$PDK_ROOT`, the OpenROAD flow scripts with Yosys and OpenROAD under `$FLOW_HOME`, and the sign-off
+command `signoff`, which judges every figure against the specification. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending. `make plots` also needs gnuplot (Debian's gnuplot-nox).
 
 ```
 make sim        # the main job: the whole circuit at typical, powered up and running its self-test
 make test       # what CI runs: the measurement tests, then signoff run on every configuration
 make crossings  # outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
+make plots      # outside CI: the datasheet's curves in doc/plots, from signoff sim runs
 make layout-png # the layout picture in doc/, from the drawn core
 ```
 
-Both build what they need first: the co-simulation library of the sequencer in build/cosim, and
-the core's GDS in build/gds (`make layout`). `make test` also runs layout/rules.py, our own
-measurement of the kit's rules LU.b and wide-metal spacing, on the drawn core.
-`make test` ends by printing signoff/pending, the list of what is not met or not built yet.
+Both build what they need first: the co-simulation library of the sequencer in build/cosim, the
+core's GDS in build/gds (`make layout`) and the model's OSDI file in build/model (`make model`).
+`make test` also runs layout/rules.py, our own measurement of the kit's rules LU.b and wide-metal
+spacing, on the drawn core, and ends by printing signoff/pending, the list of what is not met or
+not built yet. The sequencer's testbench and the routed flow run inside `signoff run` as the
+logic and flow benches (`make logic-bench`, `make flow-bench`).
 
 ## Layout of the project
 
@@ -132,8 +167,11 @@ measurement of the kit's rules LU.b and wide-metal spacing, on the drawn core.
 | spice/ | one hand-written subcircuit for each block, and the macro phelio.spice |
 | layout/ | a Magic Tcl script for each drawn block and the core, the rhigh layer fix, the rule script and the picture script |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| tb/ | the sequencer's testbench, its model of the window flags, and its reset test |
+| flow/ | the ORFS setup of the sequencer, its constraints and the script that prints the flow bench's figures |
+| model/ | the Verilog-A model and the model bench that characterises it from the extracted core |
 | benches/ | ngspice decks, their Tcl post scripts in post/, and shared pieces in lib/ |
 | signoff/ | the locked limits (copied unchanged), the configurations of the macro and of the drawn core, and the pending list |
 | tests/ | tests of the measurement code, their inputs in cases/, and planted faults in faults/ |
 | crossings/ | the configuration of the crossings, which adds two corners of passives to signoff/phelio.toml |
-| doc/ | design review, design notes, and the crossings' results with their generator |
+| doc/ | datasheet with its plots and their generators, design review, design notes, and the crossings' results with their generator |
