@@ -150,6 +150,7 @@ make sim        # the main job: the whole circuit at typical, powered up and run
 make test       # what CI runs: the measurement tests, then signoff run on every configuration
 make crossings  # outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
 make plots      # outside CI: the datasheet's curves in doc/plots, from signoff sim runs
+make datasheet-table RUN="..."  # the datasheet's tables from the last signoff run, which RUN names
 make layout-png # the layout picture in doc/, from the drawn core
 ```
 
