@@ -441,13 +441,13 @@ test load bench's at typical in the CI run.
 The comparators are biased and clocked only while test_en is high, and each has a static
 preamplifier in front of its StrongARM latch, so that the latch's kickback never reaches fb. Their
 input offset sigma over 10 mismatch seeds at typical is 1.76 mV for the low comparator and
-1.03 mV for the high one (cmp bench in the CI run, schematic, as `signoff run` reports it).
+1.03 mV for the high one (cmp bench in the CI run, schematic, as ``signoff run`` reports it).
 
 The self-test catches an output that leaves the window at any code from 0.125 to 1.875 mA: a
 weak or open pass device, a broken divider, an error amplifier that has lost its gain or gained
 a large offset, and a reference or bias that is far off. It reports fail on a good part whose
 reference is raised by 60 mV at every corner, and lowered by 60 mV at typical (selftest bench in
-the CI run). It cannot see errors smaller
+the CI run, extracted core). It cannot see errors smaller
 than the window, so it does not check the 30 mV accuracy of the specification. It says nothing
 about stability beyond the settling that ends before the judged clocks, nothing about supply
 rejection, line regulation or quiescent current, and nothing about loads above 1.875 mA. The
@@ -479,7 +479,7 @@ Test mux
 The select is decoded break-before-make. The series resistors keep the tester's pin (ESD pair
 and 20 pF) out of the loop, so the phase margin stays above 50 degrees with any input selected,
 and a pin left charged at 0 V or 1.0 V moves vout by less than 30 mV when it is selected (loop
-and mux benches, own rows). Read fb and gate with a high-impedance probe, because the series
+and mux benches in the CI run, extracted core, own rows). Read fb and gate with a high-impedance probe, because the series
 resistance divides against the tester's own load.
 
 Behavioural model
@@ -530,8 +530,8 @@ The specification holds the model's output against load within 5 mV of the trans
 typical. The transistors in that comparison are the extracted core with phelio_cout in the
 load bench's surroundings, swept from 0.1 to 2 mA. The model's phase margin and dropout are
 also held to the specification's 50 degrees and 120 mV at every corner (own rows), which is how
-the planted fault with a Miller capacitor of a tenth its size is caught. In the same run the
-loop bench on the whole macro gave 61.8, 63.8 and 57.5 degrees at tt, ss and ff (worst of 0.1 and
+the planted fault with a Miller capacitor of a tenth its size is caught. In the CI run the
+loop bench on the whole macro with the extracted core gave 61.8, 63.8 and 57.5 degrees at tt, ss and ff (worst of 0.1 and
 2 mA), and the dropout bench 34.0, 36.7 and 29.4 mV.
 
 The model is meant for long records that the transistors would make too slow, such as system
@@ -583,12 +583,13 @@ Layout
 ------
 
 The core is drawn in Magic from the kit's device generators and measures 200 x 92 um
-(18400 um2). The error amplifier's input pair is common-centroid over two rows, its mirrors are
+(18400 um2, the area of the drawn layout that ``signoff run signoff/phelio_core.toml`` reported in
+the CI run). The error amplifier's input pair is common-centroid over two rows, its mirrors are
 interdigitated, the divider's units sit between dummies, the pass device is a 40-finger array and
 the Miller capacitor sits beside it as nine 21 um MIM units. The divider's top is taken from the
 vout pin on its own wire. DRC is clean in the kit's deck and LVS matches
-(``signoff run signoff/phelio_core.toml``). The output capacitor, the test load, the comparators
-and the mux are not drawn yet.
+(``signoff run signoff/phelio_core.toml`` in the CI run). The output capacitor, the test load,
+the comparators and the mux are not drawn yet.
 
 .. figure:: phelio_core_layout.png
 

@@ -309,15 +309,17 @@ core with the output capacitor in the same surroundings.
   fitted output conductance, which put the model 0.4 mV off the transistors at ff, 105 C. It is
   now taken off before the fit.
 - With an ideal current sink on vout and the pass device off, vout below ground is also a DC
-  solution. At ss, -40 C a hand deck of the transistors at 2 mA from 1.32 V settled with vout at
+  solution. At ss, -40 C a hand deck of the extracted core at 2 mA from 1.32 V settled with vout at
   -7.3 V, so every load deck of the model bench starts from vout at 1 V (.nodeset).
 
-The model then follows the extracted core within 1.5 uV over 0.1 to 2 mA at typical, and its
+In the CI run the model follows the extracted core within 1.5 uV over 0.1 to 2 mA at typical
+(model bench), and its
 phase margin, dropout and rejection lie within 0.7 degrees, 1 mV and 0.4 dB of hand decks of the
 extracted core in the model's surroundings at all three corners. Those hand decks were not
 kept. The model bench leaves out the test load and its 16 uA bleed, the comparators, the mux and
-the wiring between blocks, so at typical its phase margin is about 1 degree under the loop bench's at 0.1 mA
-and 2 degrees over it at 2 mA.
+the wiring between blocks, so at typical the model's phase margin is about 1 degree under the
+loop bench's at 0.1 mA and 2 degrees over it at 2 mA (both in the CI run, the loop bench on the
+extracted core).
 
 Sequencer
 ---------
@@ -330,5 +332,6 @@ log ends with the testbench's own end line.
 
 The flow bench's worst setup slack is the 10 ns bound on the asynchronous rst_n, not a clocked
 path. The worst clocked path (start to tl[0]) has 97.9 ns of slack in the flow's final report
-of the CI run. The flow added one hold buffer after the
-clock tree, on the path from start.
+of the CI run. The flow's repair after the clock tree
+added one hold buffer, on the path from start into start_seen (4_1_cts.log of a `make
+flow-bench` run at the same flow setup).

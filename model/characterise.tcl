@@ -19,6 +19,26 @@ proc write_deck {name title body} {
     return $path
 }
 
+# A deck of the fitted model in the bench surroundings: the supply source's value, the net that
+# the model's fb_ea input sits on, the load current, any more elements, and the control lines
+proc model_deck {name title supply feedback load elements control} {
+    global surroundings osdi
+    return [write_deck $name $title "
+$surroundings
+VSUP vsup 0 $supply
+RSUP vsup vin 0.2
+NLDO vin 0 vout vref fb $feedback phelio_ldo_fitted
+ILOAD vout 0 $load
+$elements
+.control
+pre_osdi $osdi
+set wr_singlescale
+set wr_vecnames
+[string trim $control]
+.endc
+"]
+}
+
 proc read_data {name} {
     global folder
     return [measure::read [file join $folder $name]]
@@ -407,96 +427,42 @@ CREF vref 0 2p
 CLOAD vout 0 2p
 .nodeset v(vout)=1.0
 "
-    set deck [write_deck model_load.sp "* model bench: the model against load" "
-$surroundings
-VSUP vsup 0 {vdd}
-RSUP vsup vin 0.2
-NLDO vin 0 vout vref fb fb phelio_ldo_fitted
-ILOAD vout 0 1m
-
-.control
-pre_osdi $osdi
-set wr_singlescale
-set wr_vecnames
+    set deck [model_deck model_load.sp "* model bench: the model against load" "{vdd}" fb 1m "" "
 dc ILOAD 0.1m 2m 0.05m
 let vout = v(vout)
-wrdata model_load.txt vout
-.endc
-"]
+wrdata model_load.txt vout"]
     model::run $deck model_load.txt
 
-    set deck [write_deck model_loop.sp "* model bench: loop gain of the model, broken between fb and fb_ea" "
-$surroundings
-VSUP vsup 0 {vdd}
-RSUP vsup vin 0.2
-NLDO vin 0 vout vref fb fb_ea phelio_ldo_fitted
-ILOAD vout 0 0.1m
-
+    set deck [model_deck model_loop.sp "* model bench: loop gain of the model, broken between fb and fb_ea" \
+        "{vdd}" fb_ea 0.1m "
 * Middlebrook probe as in the loop bench
 VINJ fb_ea fb dc 0 ac 1
 IINJ 0 fb dc 0 ac 0
-
-.control
-pre_osdi $osdi
-set wr_singlescale
-set wr_vecnames
-[join [lmap load {1e-4 2e-3} {string cat "
-alter ILOAD dc = $load
-alter @vinj\[acmag\] = 1
-alter @iinj\[acmag\] = 0
+" [join [lmap load {1e-4 2e-3} {string cat "alter ILOAD dc = $load\n" [join [lmap {injection voltage_mag current_mag} {
+    voltage 1 0
+    current 0 1
+} {string cat "alter @vinj\[acmag\] = $voltage_mag
+alter @iinj\[acmag\] = $current_mag
 ac dec 50 10 1g
 let forward = v(fb_ea)
 let return = v(fb)
 let probe = i(vinj)
-wrdata voltage_$load.txt forward return probe
-alter @vinj\[acmag\] = 0
-alter @iinj\[acmag\] = 1
-ac dec 50 10 1g
-let forward = v(fb_ea)
-let return = v(fb)
-let probe = i(vinj)
-wrdata current_$load.txt forward return probe
-"}]]
-.endc
-"]
+wrdata ${injection}_$load.txt forward return probe"}] \n]}] \n]]
     model::run $deck {voltage_1e-4.txt current_1e-4.txt voltage_2e-3.txt current_2e-3.txt}
 
-    set deck [write_deck model_dropout.sp "* model bench: dropout of the model at 2 mA" "
-$surroundings
-VSUP vsup 0 1.32
-RSUP vsup vin 0.2
-NLDO vin 0 vout vref fb fb phelio_ldo_fitted
-ILOAD vout 0 2m
-
-.control
-pre_osdi $osdi
-set wr_singlescale
-set wr_vecnames
+    set deck [model_deck model_dropout.sp "* model bench: dropout of the model at 2 mA" 1.32 fb 2m "" "
 dc VSUP 1.32 0.9 -2m
 let vin = v(vin)
 let vout = v(vout)
-wrdata model_dropout.txt vin vout
-.endc
-"]
+wrdata model_dropout.txt vin vout"]
     model::run $deck model_dropout.txt
 
-    set deck [write_deck model_psrr.sp "* model bench: supply rejection of the model at 2 mA" "
-$surroundings
-VSUP vsup 0 dc {vdd} ac 1
-RSUP vsup vin 0.2
-NLDO vin 0 vout vref fb fb phelio_ldo_fitted
-ILOAD vout 0 2m
-
-.control
-pre_osdi $osdi
-set wr_singlescale
-set wr_vecnames
+    set deck [model_deck model_psrr.sp "* model bench: supply rejection of the model at 2 mA" \
+        "dc {vdd} ac 1" fb 2m "" "
 ac dec 20 100 10meg
 let ripple_in = v(vin)
 let ripple_out = v(vout)
-wrdata model_psrr.txt ripple_in ripple_out
-.endc
-"]
+wrdata model_psrr.txt ripple_in ripple_out"]
     model::run $deck model_psrr.txt
 
     # ---- figures

@@ -2,10 +2,11 @@
 
 `timescale 1ns / 1ps
 
-// The defaults follow the benches at typical. The Verilog-A model gives 1.0003 V at 0.1 mA and
-// 0.076 mV/mA of load regulation (model bench, tt_1v20_27c), the opening dip is the selftest
-// bench's 66 mV, a 0.1 to 2 mA step undershoots by about 40 mV, and a decay of 2 clocks brings
-// the opening dip within 1 mV in under 2 us.
+// The defaults follow the benches. The Verilog-A model gives 1.0003 V at 0.1 mA and 0.076 mV/mA
+// of load regulation (model bench, typical, CI run). The opening dip is the selftest bench's
+// 66 mV at typical, and a 0.1 to 2 mA step undershoots by 39.9 mV at worst (step bench, ff, CI
+// run), both on the extracted core. A decay of 2 clocks brings the opening dip within 1 mV in
+// under 2 us.
 module phelio_flags_model #(
     parameter real VOUT_NOMINAL = 1.0003,
     parameter real LOAD_SLOPE = -0.076e-3,

@@ -52,13 +52,17 @@ module phelio_seq_reset_tb;
         end
     endtask
 
+    task automatic drive(logic start_level, logic flag_lo_level, logic flag_hi_level);
+        start = start_level;
+        flag_lo = flag_lo_level;
+        flag_hi = flag_hi_level;
+    endtask
+
     initial begin
         // power-up with nothing driven
         clk = 1'bx;
         rst_n = 1'bx;
-        start = 1'bx;
-        flag_lo = 1'bz;
-        flag_hi = 1'bx;
+        drive(1'bx, 1'bz, 1'bx);
         #50;
 
         // Every output must start unknown, or the test could not tell a reset from the
@@ -79,9 +83,7 @@ module phelio_seq_reset_tb;
         // release with known inputs, clock still stopped low
         clk = 1'b0;
         #100;
-        start = 1'b0;
-        flag_lo = 1'b0;
-        flag_hi = 1'b0;
+        drive(1'b0, 1'b0, 1'b0);
         #50;
         rst_n = 1'b1;
         #50;
@@ -90,9 +92,7 @@ module phelio_seq_reset_tb;
         check_clocks(10, "released, clock running");
 
         // inputs go unknown with the clock running, which leaves the state unknown
-        start = 1'bx;
-        flag_lo = 1'bx;
-        flag_hi = 1'bz;
+        drive(1'bx, 1'bx, 1'bz);
         repeat (5) @(posedge clk);
 
         // reset with the clock running, mid-cycle
@@ -102,9 +102,7 @@ module phelio_seq_reset_tb;
         check("reset, clock running, inputs unknown");
         check_clocks(5, "reset held, clock running, inputs unknown");
 
-        start = 1'b0;
-        flag_lo = 1'b1;
-        flag_hi = 1'b1;
+        drive(1'b0, 1'b1, 1'b1);
         @(posedge clk);
         #50;
         rst_n = 1'b1;
@@ -116,9 +114,7 @@ module phelio_seq_reset_tb;
         start = 1'b1;
         @(posedge clk);
         #50;
-        start = 1'b0;
-        flag_lo = 1'bx;
-        flag_hi = 1'bx;
+        drive(1'b0, 1'bx, 1'bx);
         repeat (30) @(posedge clk);
         clock_running = 0;
         #50;
@@ -127,9 +123,7 @@ module phelio_seq_reset_tb;
         check("reset, clock stopped high, run on unknown flags");
         #300;
         check("reset held, clock stopped high");
-        start = 1'b0;
-        flag_lo = 1'b1;
-        flag_hi = 1'b1;
+        drive(1'b0, 1'b1, 1'b1);
         rst_n = 1'b1;
         #50;
         check("released, clock stopped high");
