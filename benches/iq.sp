@@ -2,12 +2,13 @@ phelio quiescent current at 0.1 mA, test off, clock running
 
 .include ../spice/phelio.spice
 .include lib/inputs.sp
+.include lib/enable.sp
 .include lib/controls_off.sp
 
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.2
 
-XDUT vin 0 vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
+XDUT vin 0 en vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
 + msel0 msel1 atest phelio
 
 VSENSE vout load 0

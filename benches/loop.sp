@@ -2,6 +2,7 @@ phelio loop gain, broken between fb and the error amplifier input
 
 .include ../spice/phelio.spice
 .include lib/inputs.sp
+.include lib/enable.sp
 .include lib/controls_off.sp
 
 .param iload=1m
@@ -9,7 +10,7 @@ phelio loop gain, broken between fb and the error amplifier input
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.2
 
-XDUT vin 0 vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
+XDUT vin 0 en vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
 + msel0 msel1 atest fb fb_ea phelio_open
 
 * Middlebrook probe: series voltage and shunt current injection at fb

@@ -2,6 +2,7 @@ phelio test mux selections at 1 mA with the atest pin precharged to 0 V or 1.0 V
 
 .include ../spice/phelio.spice
 .include lib/inputs.sp
+.include lib/enable.sp
 
 * codes applied at 5, 20 and 35 us; a direct selection keeps its first code
 .param code1=1 code2=1 code3=1 precharge=0 edge=2n
@@ -9,7 +10,7 @@ phelio test mux selections at 1 mA with the atest pin precharged to 0 V or 1.0 V
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.2
 
-XDUT vin 0 vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
+XDUT vin 0 en vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
 + msel0 msel1 atest phelio
 
 RLOAD vout 0 1k

@@ -7,7 +7,11 @@ phelio power-up, vin ramped from 0 in 10 us into a 1 mA load
 VSUP vsup 0 pwl(0 0 1u 0 11u {vdd})
 RSUP vsup vin 0.2
 
-XDUT vin 0 vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
+* en tied to the rail, as in a system that never gates the regulator
+REN vsup en 1k
+CEN en 0 0.5p
+
+XDUT vin 0 en vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
 + msel0 msel1 atest phelio
 
 * 1 mA at 1.000 V

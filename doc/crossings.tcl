@@ -24,6 +24,7 @@ set benches {
     {"test load" tload}
     {comparators cmp}
     {"test mux" mux}
+    {"power-down" pd}
 }
 
 # Row names by their about text, from the configuration and every file it includes
@@ -155,7 +156,8 @@ puts $channel "========="
 puts $channel ""
 paragraph $channel "On $date the shortest bench of each block was run once, outside CI, at the crossings\
     of the specification's ranges, by `make crossings` in $minutes minutes. This file was written\
-    from that run by doc/crossings.tcl, and every figure comes from the schematic."
+    from that run by doc/crossings.tcl. The core is simulated from its extracted layout and every\
+    other block from its schematic, which is what signoff's verdict 'met on the schematic' means."
 paragraph $channel "Each figure is the worst of its row at that crossing, and the verdict is the status\
     that signoff left in the run's spec/table.md. The rows that take mismatch samples (accuracy\
     over 40 seeds and the comparator offsets) were left out with `--samples 0`, so matching is\

@@ -147,6 +147,8 @@ proc sheet::main {spec run} {
         [list "self-test verdict, vref - 60 mV" "1 is pass, typical only" selftest pass ${typical}_dvref_-0.06 ${typical}_dvref_-0.06 "0" max ""] \
         [list "fb while judged, good part" "lowest over the judged clocks" selftest fb_min_mv $every $typical "" min mV] \
         [list "" "highest over the judged clocks" selftest fb_max_mv $every $typical "" max mV] \
+        [list "vout movement, self-test" "good part, from start to 5 us after done" selftest vout_dev_mv $every $typical "50 max (own row)" max mV] \
+        [list "test load, peak during a step" "every step up and down, vout 0.95 to 1.05 V" tload i_peak_ma $every_at ${typical}_* "2.000 max (own row)" max mA] \
     ]
     set rows {}
     foreach entry $electrical {
@@ -178,6 +180,27 @@ proc sheet::main {spec run} {
     set table [list_table "46 18 18 18" [list figure {*}$corners] $rows]
     set model_block "Figures of the model bench in $run. They come from the model, with its\nparameters taken from the extracted core at each corner.\n\n$table"
 
+    # power-down at each corner, the worst of the two loads where the bench runs both
+    set rows {}
+    foreach {label figure direction limit} {
+        "current from vin with en low (uA)" i_off_ua max "1 max (10 max at ff)"
+        "vout peak while vin ramps with en low (mV)" vout_ramp_mv max "100 max"
+        "start, en rising to vout within 30 mV (us)" t_start_us max "20 max"
+        "overshoot at start (mV)" overshoot_mv max "100 max"
+        "peak current from vin at start (mA)" i_peak_ma max "5 max"
+        "discharge, en falling to vout below 0.1 V (us)" t_off_us max "50 max"
+    } {
+        set row [list $label]
+        foreach corner $corners {
+            lassign [spread $spec pd $figure ${corner}_* - $direction] least - greatest
+            lappend row [number [expr {$direction eq "max" ? $greatest : $least}]]
+        }
+        lappend row $limit
+        lappend rows $row
+    }
+    set table [list_table "40 15 15 15 15" [list figure {*}$corners limit] $rows]
+    set power_block "Figures of the power-down bench in $run, at 0.1 and 2 mA, the worst of the two.\nThe core is its extracted layout, the other blocks are schematics.\n\n$table"
+
     # sequencer
     set rows {}
     foreach {label bench figure limit} {
@@ -198,6 +221,7 @@ proc sheet::main {spec run} {
     close $channel
     set text [replace_block $text "electrical table" $electrical_block]
     set text [replace_block $text "model table" $model_block]
+    set text [replace_block $text "power-down table" $power_block]
     set text [replace_block $text "sequencer table" $sequencer_block]
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -39,6 +39,14 @@ set_output_delay {*}$outside -max 100 [get_ports {done pass}]
 set_output_delay {*}$outside -min 0 [get_ports {done pass}]
 
 # rst_n is asynchronous, so it is bounded from the port and not timed against clk. That is safe
-# because a release with start low leaves every register's next state at its reset value.
+# because a release with start low leaves every register's next state at its reset value, except
+# the first stage of en's synchroniser, where a late release only delays en by a clock.
 set_max_delay -ignore_clock_latency 10 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# en comes from the power controller with no relation to clk and reaches only the first flop of
+# its synchroniser, so it is bounded from the port in the same way instead of timed against clk.
+# The bound keeps that flop near the pin, and its output gets nearly a whole period to resolve
+# before the second flop samples it.
+set_max_delay -ignore_clock_latency 10 -from [get_ports en]
+set_false_path -hold -from [get_ports en]

@@ -40,6 +40,7 @@ module phelio_flags_model #(
     int  hi_low_from;
     int  hi_low_to;
     logic [3:0] low_code;
+    bit  low_descending;
 
     // state of the analog side
     bit         running;
@@ -49,6 +50,7 @@ module phelio_flags_model #(
     real        vout;
     real        fb;
     bit         in_code;
+    bit         descending;
 
     task automatic clear_faults();
         load_slope = LOAD_SLOPE;
@@ -63,6 +65,7 @@ module phelio_flags_model #(
         hi_low_from = 1;
         hi_low_to = 0;
         low_code = 4'd0;
+        low_descending = 0;
     endtask
 
     initial clear_faults();
@@ -77,6 +80,7 @@ module phelio_flags_model #(
     always @(posedge clk or negedge test_en) begin
         if (!test_en) begin
             running = 0;
+            descending = 0;
             flag_lo <= 1'b0;
             flag_hi <= 1'b0;
         end else begin
@@ -84,6 +88,7 @@ module phelio_flags_model #(
                 dip = opening_dip;
                 since_step = 1;
             end else if (tl != last_code) begin
+                descending = descending || tl < last_code;
                 dip = step_dip_per_ma * (load_ma(tl) - load_ma(last_code));
                 since_step = 1;
             end else begin
@@ -96,11 +101,12 @@ module phelio_flags_model #(
                 - dip * $exp(-(since_step - 1) / settle_clocks);
             fb = FB_RATIO * vout;
 
-            // forced lows apply at low_code alone, or at every code while it is 0
+            // forced lows apply at low_code alone, or at every code while it is 0, and to every
+            // decision from the first step down with low_descending
             in_code = low_code == 4'd0 || low_code == tl;
-            flag_lo <= fb > VLO && !lo_stuck
+            flag_lo <= fb > VLO && !lo_stuck && !(low_descending && descending)
                 && !(in_code && since_step >= lo_low_from && since_step <= lo_low_to);
-            flag_hi <= VHI > fb && !hi_stuck
+            flag_hi <= VHI > fb && !hi_stuck && !(low_descending && descending)
                 && !(in_code && since_step >= hi_low_from && since_step <= hi_low_to);
         end
     end

@@ -6,6 +6,7 @@ module phelio_seq_reset_tb;
 
     logic       clk;
     logic       rst_n;
+    logic       en;
     logic       start;
     logic       flag_lo;
     logic       flag_hi;
@@ -52,7 +53,9 @@ module phelio_seq_reset_tb;
         end
     endtask
 
-    task automatic drive(logic start_level, logic flag_lo_level, logic flag_hi_level);
+    task automatic drive(logic en_level, logic start_level, logic flag_lo_level,
+        logic flag_hi_level);
+        en = en_level;
         start = start_level;
         flag_lo = flag_lo_level;
         flag_hi = flag_hi_level;
@@ -62,7 +65,7 @@ module phelio_seq_reset_tb;
         // power-up with nothing driven
         clk = 1'bx;
         rst_n = 1'bx;
-        drive(1'bx, 1'bz, 1'bx);
+        drive(1'bz, 1'bx, 1'bz, 1'bx);
         #50;
 
         // Every output must start unknown, or the test could not tell a reset from the
@@ -83,7 +86,7 @@ module phelio_seq_reset_tb;
         // release with known inputs, clock still stopped low
         clk = 1'b0;
         #100;
-        drive(1'b0, 1'b0, 1'b0);
+        drive(1'b1, 1'b0, 1'b0, 1'b0);
         #50;
         rst_n = 1'b1;
         #50;
@@ -92,7 +95,7 @@ module phelio_seq_reset_tb;
         check_clocks(10, "released, clock running");
 
         // inputs go unknown with the clock running, which leaves the state unknown
-        drive(1'bx, 1'bx, 1'bz);
+        drive(1'bx, 1'bx, 1'bx, 1'bz);
         repeat (5) @(posedge clk);
 
         // reset with the clock running, mid-cycle
@@ -102,33 +105,46 @@ module phelio_seq_reset_tb;
         check("reset, clock running, inputs unknown");
         check_clocks(5, "reset held, clock running, inputs unknown");
 
-        drive(1'b0, 1'b1, 1'b1);
+        // release with en still unknown, then known
+        drive(1'bx, 1'b0, 1'b1, 1'b1);
         @(posedge clk);
         #50;
         rst_n = 1'b1;
+        check_clocks(10, "released, clock running, en unknown");
+        en = 1'b1;
         check_clocks(10, "released, clock running");
 
-        // a run judged on unknown flags, stopped with the clock high and reset
+        // A run judged on unknown flags, stopped with the clock high and reset. The start waits
+        // out the hold-off, 102 clocks after en rose.
         @(posedge clk);
         #50;
         start = 1'b1;
         @(posedge clk);
         #50;
-        drive(1'b0, 1'bx, 1'bx);
+        start = 1'b0;
+        repeat (100) @(posedge clk);
+        #50;
+        // without a run the case would test nothing, so the test stops short of its end line
+        if (test_en !== 1'b1) begin
+            $display("FAIL no run to judge unknown flags: test_en %b", test_en);
+            $finish(0);
+        end
+        drive(1'b1, 1'b0, 1'bx, 1'bx);
         repeat (30) @(posedge clk);
         clock_running = 0;
         #50;
+        en = 1'bx;
         rst_n = 1'b0;
         #1;
-        check("reset, clock stopped high, run on unknown flags");
+        check("reset, clock stopped high, run on unknown flags, en unknown");
         #300;
         check("reset held, clock stopped high");
-        drive(1'b0, 1'b1, 1'b1);
+        drive(1'b1, 1'b0, 1'b1, 1'b1);
         rst_n = 1'b1;
         #50;
         check("released, clock stopped high");
 
-        // a whole run with known inputs after the resets
+        // a whole run with known inputs after the resets, from a start during the hold-off
         clock_running = 1;
         check_clocks(5, "released, clock restarted");
         @(posedge clk);
@@ -137,7 +153,11 @@ module phelio_seq_reset_tb;
         @(posedge clk);
         #50;
         start = 1'b0;
-        check_clocks(110, "run after reset");
+        check_clocks(240, "run after reset");
+        if (done !== 1'b1) begin
+            $display("FAIL no finished run after the resets: done %b", done);
+            $finish(0);
+        end
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("end of phelio_seq_reset_tb");

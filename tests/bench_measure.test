@@ -137,18 +137,19 @@ test load-order {the worst error is found wherever it lies} -body {
 
 # selftest
 
-# A record of one run: test_en high from 1.25 us for 100 clocks, fb at
-# 0.8 V with one dip and one peak placed in judging windows
-proc selftest_record {dip_time peak_time {pass 1.2} {run_clocks 100}} {
-    set columns [lrepeat 6 {}]
-    for {set i 0} {$i <= 2400} {incr i} {
+# A record of one run: test_en high from 1.25 us for run_clocks clocks, fb at 0.8 V with one dip and one peak placed in judging windows, en
+# high unless it falls at power_fall
+proc selftest_record {dip_time peak_time {pass 1.2} {run_clocks 132} {power_fall 1.0}} {
+    set columns [lrepeat 7 {}]
+    for {set i 0} {$i <= 3000} {incr i} {
         set t [expr {$i * 10e-9}]
+        set power [expr {$t < $power_fall ? 1.2 : 0.0}]
         set enable [expr {$t > 1.25e-6 && $t < 1.25e-6 + $run_clocks * 200e-9 ? 1.2 : 0.0}]
         set finished [expr {$t > 1.25e-6 + $run_clocks * 200e-9 ? 1.2 : 0.0}]
         set feedback 0.8
         if {abs($t - $dip_time) < 1e-9} { set feedback 0.79 }
         if {abs($t - $peak_time) < 1e-9} { set feedback 0.815 }
-        foreach index {0 1 2 3 4 5} value [list $t 1.2 $enable $finished $pass $feedback] {
+        foreach index {0 1 2 3 4 5 6} value [list $t 1.2 $power $enable $finished $pass $feedback] {
             lset columns $index end+1 $value
         }
     }
@@ -168,8 +169,57 @@ test selftest-outside {a dip outside the judging windows is not counted} -body {
     selftest_figures {*}[selftest_record 2.0e-6 4.5e-6]
 } -result {1 1 0.8 0.815}
 
-test selftest-short {a run that ends before its last judgement fails} -body {
+test selftest-ramp {a dip in the ramp-down after the last judgement is not counted} -body {
+    selftest_figures {*}[selftest_record 22.0e-6 4.5e-6]
+} -result {1 1 0.8 0.815}
+
+test selftest-short {a run that ends before its last judgement with en high fails} -body {
     selftest_figures {*}[selftest_record 4.5e-6 5.0e-6 1.2 60]
 } -returnCodes error -match glob -result {test_en fell *}
+
+test selftest-dropped {a run that en ended gives its verdict and no fb range} -body {
+    selftest_figures {*}[selftest_record 4.5e-6 5.0e-6 0.0 60 13.0e-6]
+} -result {0 1 {} {}}
+
+test selftest-dropped-after {en falling after the last judgement keeps the fb range} -body {
+    selftest_figures {*}[selftest_record 4.5e-6 20.5e-6 1.2 132 25.0e-6]
+} -result {1 1 0.79 0.815}
+
+# start at 0.5 us, done at 2.5 us, vout at 1.0 V with one dip and one peak
+proc movement_record {dip_time dip peak_time peak {end 10e-6}} {
+    set columns [lrepeat 5 {}]
+    for {set t 0.0} {$t <= $end + 1e-12} {set t [expr {$t + 10e-9}]} {
+        set begin [expr {$t > 0.5e-6 ? 1.2 : 0.0}]
+        set finished [expr {$t > 2.5e-6 ? 1.2 : 0.0}]
+        set output 1.0
+        if {abs($t - $dip_time) < 1e-9} { set output [expr {1.0 - $dip}] }
+        if {abs($t - $peak_time) < 1e-9} { set output [expr {1.0 + $peak}] }
+        foreach index {0 1 2 3 4} value [list $t 1.2 $begin $finished $output] {
+            lset columns $index end+1 $value
+        }
+    }
+    return $columns
+}
+
+test movement-known {the larger of a 30 mV dip and a 20 mV peak} -body {
+    format %.4f [vout_movement {*}[movement_record 1.0e-6 0.030 7.0e-6 0.020]]
+} -result 0.0300
+
+test movement-order {the larger of a 20 mV dip and a 30 mV peak} -body {
+    format %.4f [vout_movement {*}[movement_record 1.0e-6 0.020 7.0e-6 0.030]]
+} -result 0.0300
+
+test movement-window {a swing before start or more than 5 us after done is not counted} -body {
+    format %.4f [vout_movement {*}[movement_record 0.3e-6 0.200 7.8e-6 0.200]]
+} -result 0.0000
+
+test movement-short {a record that ends within 5 us of done gives nothing} -body {
+    vout_movement {*}[movement_record 1.0e-6 0.030 7.0e-6 0.020 7.0e-6]
+} -result {}
+
+test selftest-post-garbled {a record with a missing column fails} -body {
+    run_post selftest selftest.txt [list " time supply power begin enable finished result feedback" \
+        " 0 1.2 1.2 0 0 0 0 0.8" " 1e-6 1.2 1.2 1.2 1.2 0 0 0.8"]
+} -returnCodes error -match glob -result {*no column output*}
 
 cleanupTests
