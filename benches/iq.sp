@@ -3,6 +3,7 @@ phelio quiescent current at 0.1 mA, test off, clock running
 .include ../spice/phelio.spice
 .include lib/inputs.sp
 .include lib/enable.sp
+.include lib/load.sp
 .include lib/controls_off.sp
 
 VSUP vsup 0 {vdd}
@@ -12,7 +13,8 @@ XDUT vin 0 en vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_h
 + msel0 msel1 atest phelio
 
 VSENSE vout load 0
-ILOAD load 0 0.1m
+VLOADSET loadset 0 0.1m
+XLOAD load loadset cdr_load
 CLOAD vout 0 2p
 
 .control

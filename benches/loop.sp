@@ -3,6 +3,7 @@ phelio loop gain, broken between fb and the error amplifier input
 .include ../spice/phelio.spice
 .include lib/inputs.sp
 .include lib/enable.sp
+.include lib/load.sp
 .include lib/controls_off.sp
 
 .param iload=1m
@@ -17,7 +18,8 @@ XDUT vin 0 en vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_h
 VINJ fb_ea fb dc 0 ac 1
 IINJ 0 fb dc 0 ac 0
 
-ILOAD vout 0 {iload}
+VLOADSET loadset 0 {iload}
+XLOAD vout loadset cdr_load
 CLOAD vout 0 2p
 
 .control

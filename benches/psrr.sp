@@ -3,6 +3,7 @@ phelio supply rejection at 2 mA
 .include ../spice/phelio.spice
 .include lib/inputs.sp
 .include lib/enable.sp
+.include lib/load.sp
 .include lib/controls_off.sp
 
 VSUP vsup 0 dc {vdd} ac 1
@@ -11,7 +12,8 @@ RSUP vsup vin 0.2
 XDUT vin 0 en vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
 + msel0 msel1 atest phelio
 
-ILOAD vout 0 2m
+VLOADSET loadset 0 2m
+XLOAD vout loadset cdr_load
 CLOAD vout 0 2p
 
 .control

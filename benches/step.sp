@@ -3,6 +3,7 @@ phelio load step, 0.1 to 2 mA and back with 1 us edges
 .include ../spice/phelio.spice
 .include lib/inputs.sp
 .include lib/enable.sp
+.include lib/load.sp
 .include lib/controls_off.sp
 
 VSUP vsup 0 {vdd}
@@ -11,7 +12,8 @@ RSUP vsup vin 0.2
 XDUT vin 0 en vout vref ibias clk vlo vhi test_en tl0 tl1 tl2 tl3 flag_lo flag_hi
 + msel0 msel1 atest phelio
 
-ILOAD vout 0 pwl(0 0.1m 20u 0.1m 21u 2m 40u 2m 41u 0.1m 60u 0.1m)
+VLOADSET loadset 0 pwl(0 0.1m 20u 0.1m 21u 2m 40u 2m 41u 0.1m 60u 0.1m)
+XLOAD vout loadset cdr_load
 CLOAD vout 0 2p
 
 .control

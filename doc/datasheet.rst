@@ -13,7 +13,8 @@ The regulator is an NMOS-input symmetrical OTA driving a common-source PMOS pass
 rhigh divider (one top unit to four bottom units, with a feed-forward capacitor across the top
 unit) feeds 0.8 V back against the 0.8 V reference. The self-test hardware adds a test load of
 four binary-weighted NMOS sinks, two window comparators on the feedback node and an analog test
-mux. A small SystemVerilog sequencer (phelio_seq) runs the test.
+mux. A small SystemVerilog sequencer (phelio_seq) runs the test. An enable pin, en, powers the
+regulator down to leakage and discharges its output.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the
 extracted layout, the schematic or the Verilog-A model. "Extracted" means that the core (error
@@ -34,6 +35,9 @@ Pins
    * - vin, vss
      - supply
      - 1.2 V core rail and ground, which feed every analog block
+   * - en
+     - input
+     - high to regulate, low for power-down, a CMOS input in the vin domain
    * - vout
      - output
      - 1.000 V for loads of 0.1 to 2 mA
@@ -112,6 +116,10 @@ Operating conditions
      - 0.76 and 0.84
      -
      - V
+
+en is filtered, so pulses shorter than 100 ns are ignored, and a weak pull-down makes an open
+pin read low. The sequencer takes en as well and holds the self-test off until the regulator is
+up (see Self-test).
 
 The load range starts at 0.1 mA because the output pole falls below the loop's unity-gain
 frequency at lighter loads. A 16 uA bleed inside the test load keeps the loop stable with no
@@ -392,28 +400,62 @@ blocks as schematics, except where a caption says otherwise.
 
 .. figure:: plots/selftest.png
 
-   A self-test run on a good part (selftest bench, sequencer co-simulated with Verilator). fb
-   dips at each load step and is back inside the window long before each code is judged. The
-   swing after done comes from the test load being dropped at once.
+   A self-test run on a good part (selftest bench, sequencer co-simulated with Verilator). The
+   start comes at 1.1 us and waits for the hold-off, so test_en rises near 21 us. vout moves by
+   a few millivolts at each change of the load code and stays far inside 50 mV of 1.000 V
+   until done and after it.
 
 .. figure:: plots/model_agreement.png
 
    Output voltage against load from the Verilog-A model and from the extracted core with the
    output capacitor in the same surroundings, typical corner (model bench).
 
+Power-down
+----------
+
+With en low the regulator draws leakage only. phelio_pd shunts the bias diode's gate to ground,
+so the error amplifier, the test load and the comparators lose their current, pulls the pass
+gate to vin, and discharges vout through a long NMOS. The bench bias may stay on and then flows
+into the shunt. vout stays near 0 V while vin ramps with en low, so the CDR domain never sees a
+supply that the controller did not ask for. When en rises the bias returns and the error
+amplifier pulls the gate down, so vout rises under the loop's control with little overshoot and
+an inrush of a few tenths of a milliampere above the load. When en falls vout is discharged in
+about a microsecond with no load.
+
+.. power-down table: written by doc/datasheet_table.tcl, do not edit by hand
+
+.. end of power-down table
+
+The power-down bench ramps vin from 0 V in 10 us with en low, raises en with a load of 1 V /
+iload switched on, drops the load and then en, and carries 10 pF of CDR capacitance on vout
+besides the 50 pF output capacitor. The current with en low is the mean current from vin over
+ten clock periods once the ramp has settled, without the bench bias. Most of it is the pass
+device's leakage with the whole supply across it, which drain-induced barrier lowering raises
+when hot, so its limit is 10 uA at ff and 1 uA elsewhere. These rows are the project's own.
+
+.. figure:: plots/powerdown.png
+
+   Power-down bench at typical with 2 mA of load (``make plots``). vin ramps with en low until
+   11 us, en rises at 15 us with the load switched on, and the load goes off at 36 us, 1 us
+   before en falls.
+
 Self-test
 ---------
 
-The self-test runs with no external load on vout. A rising edge on start (sampled on clk)
-begins a run. The sequencer raises test_en with the load code tl at 1, so the loop always carries at
-least one LSB (0.125 mA) while it is judged, and then steps tl through 1, 2, 4, 8 and 15. Each
-code lasts 20 clocks. The first 16 clocks (3.2 us at 5 MHz) let the loop settle after the step,
-and in the last 4 both flags must be high. flag_lo is high while fb is above vlo, and flag_hi
-while fb is below vhi, so the output must lie within 50 mV of 1.000 V. After code 15 the
-sequencer drops test_en and tl together and raises done, with pass high only if every judged
-flag was high. A run takes 100 clocks (20 us). A start held high runs the test once. A start
-seen during a run is ignored, and rst_n stops a run at once. The loads in the table are the
-test load bench's at typical in the CI run.
+The self-test runs with no external load on vout. A rising edge on start (sampled on clk) asks
+for a run. The sequencer takes en through a two-flop synchroniser and holds off for 100 clocks
+(20 us at 5 MHz) after it rises, the regulator's start-up time, and after a reset. A start seen
+while en is low or during the hold-off runs at the hold-off's end, so a system can tie start to
+en and read done 47 us later. The sequencer raises test_en with the load code tl at 1, so the loop
+always carries at least one LSB (0.125 mA) while it is judged, and then steps tl through 1, 2,
+4, 8 and 15. Each code lasts 20 clocks. The first 16 clocks (3.2 us) let the loop settle after
+the step, and in the last 4 both flags must be high. flag_lo is high while fb is above vlo, and
+flag_hi while fb is below vhi, so the output must lie within 50 mV of 1.000 V. After code 15
+the sequencer steps the code down through 8, 4, 2 and 1, 8 clocks each and not judged, then
+drops test_en and tl together and raises done, with pass high only if every judged flag was
+high. test_en is high for 132 clocks (26.4 us). A start held high runs the test once. A start
+seen during a run is ignored, and rst_n stops a run at once. The loads in the table are the test
+load bench's at typical in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -437,6 +479,29 @@ test load bench's at typical in the CI run.
    * - 80 to 99
      - 15
      - 1.805 mA
+   * - 100 to 107
+     - 8
+     - 0.966 mA
+   * - 108 to 115
+     - 4
+     - 0.484 mA
+   * - 116 to 123
+     - 2
+     - 0.242 mA
+   * - 124 to 131
+     - 1
+     - 0.121 mA
+
+A fall of en during a run ends it on the clock after the synchroniser has seen it, with test_en
+and tl low, done high and pass low, because the comparators lose their bias with en. A glitch on
+en can therefore end a run with pass low, but it can never pass a bad part. A fall of en with no
+run on leaves done and pass as they were, so the last verdict can be read in power-down.
+
+Each switch of the test load turns on and off through a slow stage, so the load current moves in
+about a microsecond, and the ramp-down leaves the loop one LSB before test_en falls. vout
+therefore stays close to 1.000 V through the whole run, and a system can run the self-test at
+power-on with the CDR alive. The own row selftest_quiet holds vout within 50 mV of 1.000 V from
+start until 5 us after done on a good part at every corner.
 
 The comparators are biased and clocked only while test_en is high, and each has a static
 preamplifier in front of its StrongARM latch, so that the latch's kickback never reaches fb. Their
@@ -535,8 +600,9 @@ loop bench on the whole macro with the extracted core gave 61.8, 63.8 and 57.5 d
 2 mA), and the dropout bench 34.0, 36.7 and 29.4 mV.
 
 The model is meant for long records that the transistors would make too slow, such as system
-simulations of the CDR supply. It leaves out the test load and its bleed, the comparators, the
-test mux and the wiring between blocks, and it has no noise.
+simulations of the CDR supply. It covers en high only. It leaves out the test load and its
+bleed, the comparators, the test mux, the power-down block and the wiring between blocks, and it
+has no noise.
 
 Sequencer
 ---------
@@ -589,7 +655,7 @@ interdigitated, the divider's units sit between dummies, the pass device is a 40
 the Miller capacitor sits beside it as nine 21 um MIM units. The divider's top is taken from the
 vout pin on its own wire. DRC is clean in the kit's deck and LVS matches
 (``signoff run signoff/phelio_core.toml`` in the CI run). The output capacitor, the test load,
-the comparators and the mux are not drawn yet.
+the comparators, the mux and the power-down block are not drawn yet.
 
 .. figure:: phelio_core_layout.png
 

@@ -331,7 +331,123 @@ stopped by its watchdog or by an early $finish, so `make logic-bench` accepts a 
 log ends with the testbench's own end line.
 
 The flow bench's worst setup slack is the 10 ns bound on the asynchronous rst_n, not a clocked
-path. The worst clocked path (start to tl[0]) has 97.9 ns of slack in the flow's final report
-of the CI run. The flow's repair after the clock tree
-added one hold buffer, on the path from start into start_seen (4_1_cts.log of a `make
-flow-bench` run at the same flow setup).
+path. Before en was added, the worst clocked path (start to tl[0]) had 97.9 ns of slack in the
+flow's final report of the CI run, and the flow's repair after the clock tree added one hold
+buffer, on the path from start into start_seen (4_1_cts.log of a `make flow-bench` run at the
+same flow setup). With en and its synchroniser the same path has 97.64 ns, and the repair adds a
+second hold buffer, between the synchroniser's two flops (4_1_cts.log of a `make flow-bench` run).
+en is bounded from its pin like rst_n, and its bound has 9.69 ns of slack at the slow corner
+(flow bench run).
+
+The first draft of the new testbench cases had two faults of its own, both found before any
+result was taken. A check of the count of cut runs read the counter before the monitor had
+sampled the clock that cut the run, and the reset test set en unknown together with the flags,
+which ended its run after 3 clocks, before any flag was judged. The check now waits a clock, and
+en goes unknown only at the reset itself. Mutants of the RTL on scratch copies (a hold-off of 90
+or 101 clocks, a one-flop synchroniser, ramp steps of 7 clocks, pass kept on a cut run, a
+dropped waiting start, judging in the ramp-down, and power-down taken on en high rather than on
+the else branch, which an unknown en then passed) each made the testbench fail.
+
+Power-down
+----------
+
+phelio_pd holds everything that en does, so the drawn core is untouched. en passes a 1 MOhm
+rhigh and a 0.34 pF MIM to a Schmitt trigger and two buffers at l=0.5u. Those drive a 4u/0.5u
+bias shunt on ibias, a 10u/0.25u PMOS that pulls the pass gate to vin and a 4u/4u NMOS that
+discharges vout, all on while en is low. A 0.15u/40u NMOS with its gate on vin pulls an open en
+pin low, so a floating en powers the regulator down (0.6 uA from the driver while en is high).
+
+The first cut had a minimum-length shunt, a 1u/0.5u pull-up, and its filter capacitor to vin.
+vout rose to 315 mV while vin ramped with en low (pd bench at tt). Below about 0.55 V on its
+gate the minimum-length shunt could not take the bias from the diode (with 0.45 V on the gate at
+ss, -40 C a 10 um shunt sinks 0.92 uA at l=0.13u and 33 uA at l=0.5u, hand DC runs of the
+device alone), so the EA kept its bias during the ramp and pulled the pass gate down while the
+weak pull-up lagged. Larger switches alone still left 48 to 140 mV (hand runs of the macro).
+Those runs had the process and temperature of each corner but ramped vin to 1.2 V every time,
+because a parameter line left in the hand deck overrode the supply. They showed the second
+cause all the same. The filter capacitor to vin lifted the filtered node with the rail, the
+Schmitt output came up high, and its hysteresis held it there until vin reached about 0.5 V at
+ss, so the pull-up stayed off. The pin now drives the filter directly with the capacitor to
+vss, so the filtered node starts low and the Schmitt output rests in the power-down polarity.
+The buffers moved to l=0.5u, where the kit's devices turn on at a lower gate voltage than the
+pass device at l=0.13u. vout now peaks at 34.5 to 37.7 mV during the ramp (pd bench, three
+corners, schematic, before the quiet test load).
+
+The filter ignores pulses of either sign up to 193 ns at ff, 105 C at 1.14 V and at 1.32 V, its
+fastest case, and up to 0.37 us at typical and 0.69 us at ss, -40 C (hand runs of
+phelio_pd alone at every process corner at 1.14 and 1.32 V and -40 and 105 C, bisected to
+6 ns). With en high the pull-up leaks 9.8 nA into the gate and the discharge 41 nA from vout at
+ff, 105 C, 1.32 V, and the shunt takes 60 nA of the bias there (same hand runs). The loop bench
+at 0.1 mA gave 63.73 deg at ss, -40 C and 57.57 deg at ff, 105 C with phelio_pd, against 63.78
+and 57.54 deg on a scratch copy of the macro without it (schematic blocks around the extracted
+core), and iq at typical stayed at 34.63 uA (iq bench).
+
+The planted fault wires the discharge's gate to the buffered en instead of its inverse. The
+discharge then loads vout while the regulator runs and is off in power-down, and vout rises to
+108 to 143 mV while vin ramps with en low (pd bench on a scratch copy with the patch, three
+corners), which misses the own row pd_ramp.
+
+Quiet test load
+---------------
+
+The test load's switches used to move in nanoseconds, so the self-test opened with a 64 mV dip
+and ended with a 54 mV rise of vout (a hand deck of the macro stepping tl in the sequencer's new
+order, extracted core, typical). Each bit now drives its switch gate through a slow stage: a
+32 nA branch from ibias, mirrored 2:3 onto the gate while the bit is high, a 32 nA pull-down
+while it is low, and a MIM of 105 fF per unit on the gate. The switch conducts over about 0.37 V
+of its gate, so the load current moves in 0.5 to 1.9 us (10 to 90 %, tload bench, three
+corners). The kick capacitor of each bit, 24 fF per unit, is now moved by its own slow stage,
+which starts from the switch gate as it crosses the switch's threshold, so the charge that
+cancels the sinks' drain kick moves with the drains. No stage draws current once its gate has
+settled low, and iq at typical stayed at 34.63 uA (iq bench). The way there:
+
+- The first current source, a 0.15u/100u PMOS with its gate on vss, dumped about 100 fC of
+  channel charge into the switch gate at turn-on, and half of each step came within 100 ns.
+  The gate is now pulled up by a mirror fed from a branch that runs only while the bit is high.
+- The current sources had their gates on the filtered bias at first, and their switching drains
+  kicked the sinks. The load reached 1.939 mA on the step from 15 to 8 (tload bench at tt). Their
+  gates are now on ibias.
+- One source shared by the branch and the pull-down made the mirror node plunge when the branch
+  turned on, and the gate jumped by 0.15 V. Each has its own source now.
+- A source with a switch below it left a floating node beside the long device, whose charge
+  moved ibias by 72 mV at the next edge (tload bench at tt). Every source has its own source
+  terminal on vss, with its switch above it.
+- An NMOS capacitor on the gate leaks 7 nA through its oxide at ff, 105 C, which held the gate
+  12 mV under vout and code 15 at 1.821 mA against 1.827 mA. It became a MIM. With the MIM and
+  a 1:1 mirror the step from 4 to 8 dipped to 0.14 mA at ss, because there the switch conducts
+  high in its gate range (0.49 to 0.79 V) and the rising gate arrived late, so gates now rise
+  1.5 times as fast as they fall.
+- A 0.3u/110u source for the kick node held so much charge at its drain that the kick node fell
+  three times faster than designed at ff, -40 C. The last rise of the drains went uncancelled,
+  and the step from 8 to 15 peaked at 1.985 to 2.000 mA (tload bench at ff with temp=-40). The
+  source became 0.15u/60u and the kick capacitor grew from 19 to 24 fF a unit.
+- A keeper PMOS on the gate, gated by the kick node, sped up the rising edges and the load
+  peaked at 2.076 mA at ff, -40 C. It was taken out, as was a gate capacitor referred to the
+  drain, which made 0.4 us edges that came 1 to 1.3 us late.
+- The post script first read a 0.2 ns, 0.17 mA spike of the bit inverters as a 1.975 mA peak.
+  The output capacitor carries that charge and the loop never sees it, so the load is averaged
+  over 20 ns before its peak is taken.
+
+One timing error is left. When a bit turns off, its kick node rises once the gate is a PMOS
+threshold below vout, while the drains follow the switch's NMOS threshold. The kick therefore
+lands a few tenths of a microsecond after the drains have returned at tt and ss, and a little
+ahead of them at ff, and the filtered bias is up to 11.7 mV off for a moment at ss (tload bench).
+It raises no peak, because it comes after the drains have settled. The EA tail moves by up to
+0.82 % 1 us after a change of code (tload bench at ff), against 0.1 % before and the plan's 1 %.
+
+Operating points with the quiet test load
+-----------------------------------------
+
+The first CI run with the quiet test load and phelio_pd failed to find an operating point in
+twelve runs at ss, -40 C: the dropout, step and psrr benches and eight runs of the loop bench,
+every one with a load of 0.3 mA or more, or with msel set (CI run at e0fe450). ngspice's gmin
+and source stepping both failed, and its transient fallback stopped at the atest pad's ESD diode.
+The loads were ideal current sinks on vout. With the pass device off, an ideal sink also admits a
+solution with vout below ground, and with the test load's slow stages (whose PMOS wells sit on
+vout) the solver now ran into it. Convergence options (gminsteps, srcsteps, itl1, rshunt, gmin,
+KLU) and a start value on vout each cured some runs and broke others in hand runs of the failing
+decks. The regulation benches now load vout through benches/lib/load.sp, a current set by the
+bench that falls to nothing below 0.2 V, as a real load does. It is the same current wherever
+vout is above 0.2 V, and all twelve runs converge. The benches gave the same figures as before at
+ss, -40 C (for example 36.7 mV of dropout and 63.8 deg of phase margin at 0.1 mA, signoff sim of
+loop, dropout, step, psrr and load at ss).

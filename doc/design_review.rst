@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and read only
 the requirements and the plan. They worked concrete cases by hand and reported the faults that
 they could show. A second reading of the plan later added three more cases, and the review of
-the first cut added the zero-load case. Each case is kept here with the fix that went into the
-design and the run that covers it.
+the first cut added the zero-load case. The power-down mode and the quiet self-test were read
+the same way before they were built, which added the last two cases of the table and the minor
+ones below it. Each case is kept here with the fix that went into the design and the run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +95,36 @@ design and the run that covers it.
        top is taken from the vout pin on its own wire, so the vout bus sits inside the loop.
      - Every row of signoff/phelio.toml in the CI run, on the extracted core (design notes,
        Drawn core).
+   * - Slow switch gates split the test load's kick cancellation. On the step from code 15 to 8
+       the fast inverters put 133 fC on the filtered bias node at once, lifting it 16 to 25 mV
+       while the slow switches still conduct, so all 15 units draw about 27 % more and the load
+       jumps from 1.84 to about 2.3 mA, above the 2 mA range.
+     - serious
+     - Each kick capacitor is moved by its own slow stage, which starts from its switch gate, so
+       the cancelling charge moves with the sink drains with opposite sign. The edge is set and
+       measured on the load current.
+     - tload bench, peak load current after each change of code and the kick on the filtered
+       bias, every corner (own row tload_peak).
+   * - With start tied to en, the sequencer raised test_en on the first edge after en while vout
+       was still near 0 V. The bias takes 0.24 to 0.37 us to return and start-up 1.5 to 2 us at
+       typical, so the first judgement at 3.2 us could read fail on a good part.
+     - serious
+     - en reaches the sequencer through a two-flop synchroniser, the sequencer holds off for
+       100 clocks after en rises, and a start seen before or during the hold-off runs at its end.
+     - selftest bench with en and start raised together (own row selftest_start_with_en). Logic
+       bench cases for start with en, start during the hold-off and start while en is low.
+
+Minor cases from the same reading, each fixed before it was built:
+
+- The gate pull-up is driven through a vin-domain buffer, on while en is low (pd bench, pd_ramp).
+- With en low, vout sits at 0 V and the pass device leaks with the whole supply across it, about
+  5 uA at ff, 105 C from drain-induced barrier lowering, so the current with en low is held to
+  10 uA there and to 1 uA at typical and at ss, -40 C (pd bench, pd_off_current and
+  pd_off_current_hot).
+- en is filtered in phelio_pd, so that pulses under 100 ns are ignored (hand runs of phelio_pd
+  alone at every process corner and the ends of the supply and temperature ranges).
+- Each code of the ramp-down is held 8 clocks or more, because a slow edge needs that long
+  (logic bench, and the selftest bench's vout_dev_mv, own row selftest_quiet).
+- A fall of en during a run ends it with done high and pass low, so an en glitch can end a run
+  but never pass a bad part (logic bench cases, and the selftest bench with en dropped in mid-run,
+  own rows selftest_en_drop_done and selftest_en_drop_fails).

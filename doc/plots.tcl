@@ -155,18 +155,34 @@ set data [simulate selftest $typical selftest.txt]
 gnuplot selftest "
 set multiplot layout 2,1 title \"Self-test on a good part, [corner_label $typical]\\n(signoff sim selftest, $view)\"
 set key outside right
-set xrange \[0:24\]
-set ylabel 'fb (mV)'
-set yrange \[700:900\]
-plot '$data' every ::1 using (\$1*1e6):(\$6*1e3) with lines title 'fb', \
-     760 title 'vlo' linetype -1 dashtype 2, 840 title 'vhi' linetype -1 dashtype 2
+set xrange \[0:53\]
+set ylabel 'vout (mV)'
+set yrange \[940:1060\]
+plot '$data' every ::1 using (\$1*1e6):(\$9*1e3) with lines title 'vout', \
+     950 title '-50 mV' linetype -1 dashtype 2, 1050 title '+50 mV' linetype -1 dashtype 2
 set xlabel 'time (us)'
 set ylabel 'logic, stacked'
 set yrange \[-0.2:4.4\]
 set ytics ('0' 0, '1' 1.2, '0' 1.5, '1' 2.7, '0' 3.0, '1' 4.2)
-plot '$data' every ::1 using (\$1*1e6):3 with lines title 'test\\_en', \
-     '$data' every ::1 using (\$1*1e6):(\$4+1.5) with lines title 'done', \
-     '$data' every ::1 using (\$1*1e6):(\$5+3.0) with lines title 'pass'
+plot '$data' every ::1 using (\$1*1e6):5 with lines title 'test\\_en', \
+     '$data' every ::1 using (\$1*1e6):(\$6+1.5) with lines title 'done', \
+     '$data' every ::1 using (\$1*1e6):(\$7+3.0) with lines title 'pass'
+unset multiplot"
+
+# power-down and start at 2 mA
+set data [simulate pd $typical pd.txt iload=0.002]
+gnuplot powerdown "
+set multiplot layout 2,1 title \"Power-down and start at 2 mA, [corner_label $typical]\\n(signoff sim pd, $view)\"
+set key outside right
+set xrange \[0:45\]
+set ylabel 'volts'
+set yrange \[-0.1:1.4\]
+plot '$data' every ::1 using (\$1*1e6):4 with lines title 'en', \
+     '$data' every ::1 using (\$1*1e6):3 with lines title 'vout'
+set xlabel 'time (us)'
+set ylabel 'from vin (mA)'
+set autoscale y
+plot '$data' every ::1 using (\$1*1e6):(\$2*1e3) with lines title 'current'
 unset multiplot"
 
 # model against the extracted core

@@ -4,7 +4,8 @@ Phelio is a 1.000 V, 2 mA capacitor-less low-dropout regulator for the clock and
 domain of an optical-link transceiver, built on IHP SG13G2 from sg13_lv devices. It runs from the
 1.2 V core rail, which may sag to 1.14 V and rise to 1.32 V, between -40 and 105 C, and feeds the
 CDR and VCO bias with loads from 0.1 to 2 mA. A self-test on the chip steps a known load and judges
-the output, so a production tester can check load regulation through a few pins.
+the output, so a production tester can check load regulation through a few pins. An enable pin,
+en, powers it down to leakage, and a system can run the self-test at power-on.
 
 ```
  vin ──┬──────────────────────────┬───────────────────────────────┐
@@ -19,13 +20,14 @@ the output, so a production tester can check load regulation through a few pins.
  fb ─► phelio_cmp hi (preamp, StrongARM; vhi > fb) ─► flag_hi ─┼─► phelio_seq ─► test_en, tl[3:0], done, pass
  clk, ibias ─► both comparators, clocked and biased only while test_en is high   ▲ clk, rst_n, start
  vout, fb, gate (each through rhigh and a transmission gate) ─► phelio_mux (msel[1:0]) ─► atest
+ en ─► phelio_pd (filter, bias shunt on ibias, gate pull-up to vin, vout discharge), and ─► phelio_seq
 ```
 
 The core (phelio_core) holds the error amplifier, the pass device, the Miller capacitor and the
 divider. The analog macro (phelio) adds the output capacitor, the test load, the two window
-comparators and the test mux. The self-test sequencer (phelio_seq) is SystemVerilog and runs in
-the benches through ngspice's d_cosim with Verilator. Inside the macro fb and fb_ea are one net;
-the loop bench breaks it there.
+comparators, the test mux and the power-down block (phelio_pd). The self-test sequencer (phelio_seq)
+is SystemVerilog and runs in the benches through ngspice's d_cosim with Verilator. Inside the macro
+fb and fb_ea are one net; the loop bench breaks it there.
 
 The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, the electrical table
 over corners and mismatch, the main curves, the self-test, the test mux, the behavioural model
@@ -105,14 +107,17 @@ after the test load was mended.
 
 The Verilog-A model (model/phelio_ldo.va) takes every parameter from held-node simulations of
 the extracted core at the corner in hand, in the model bench (model/characterise.tcl), and is
-then run against the extracted core over the load range. The sequencer has its own testbench and
+then run against the extracted core over the load range. It covers en high only. The sequencer has its own testbench and
 reset test in Icarus (tb/, the logic bench). The testbench runs phelio_seq around a behavioural
 model of the window flags, in which vout follows the load code with the model's load regulation
 and dips after each step, and faults can be injected at a given code or clock. It checks the
 verdict and the whole sequence of a good part, a low or a high output at each code, stuck flags,
 flags that drop while settling or on a judged clock, start held high or pulsed again during a
-run, and a reset in mid-run. The reset test drives start and the flags unknown, resets with and
-without a running clock, and counts the output bits that are still unknown. The sequencer is
+run, and a reset in mid-run. For en it checks the 100-clock hold-off, start raised with en,
+during the hold-off and while en is low, en falling on a settling, a judged and a ramp-down
+clock, one-clock pulses of en either way, an unknown en, and the codes and dwell of the
+ramp-down. The reset test drives en, start and the flags unknown, resets with and without a
+running clock, and counts the output bits that are still unknown. The sequencer is
 routed by the kit's stock OpenROAD flow (flow/, the flow bench) at 5 MHz.
 
 Every locked row is met. The 1 MHz rejection row is a stretch row and gates nothing. We did not
@@ -124,6 +129,7 @@ bandwidth.
 | pin | direction | use |
 |---|---|---|
 | vin, vss | supply | 1.2 V core rail and ground |
+| en | input | high to regulate and low for power-down, a filtered CMOS input in the vin domain that reads low when open |
 | vout | output | 1.000 V for loads of 0.1 to 2 mA |
 | vref | input | 0.800 V reference, a gate input |
 | ibias | input | 10 uA bias, sunk by an NMOS diode |
