@@ -70,7 +70,7 @@ proc table_rows {path} {
 }
 
 proc run_bench {bench corner moved folder} {
-    set command [list signoff sim -j 1 --samples 0 --out $folder $::config $bench --corner $corner]
+    set command [list signoff sim -j 8 --samples 0 --out $folder $::config $bench --corner $corner]
     if {$moved ne ""} {
         lappend command --at $moved
     }

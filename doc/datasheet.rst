@@ -123,7 +123,7 @@ up (see Self-test).
 
 The load range starts at 0.1 mA because the output pole falls below the loop's unity-gain
 frequency at lighter loads. A 16 uA bleed inside the test load keeps the loop stable with no
-load at all (28.9 degrees of phase margin or more in the CI run's loop bench at zero load, on
+load at all (29.1 degrees of phase margin or more in the CI run's loop bench at zero load, on
 the extracted core), so an unloaded part on the tester or after the self-test does not
 oscillate. Below 0.1 mA the margin is not held to the 50 degrees of the table below.
 
@@ -139,7 +139,7 @@ name.
 
 .. electrical table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures from the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores).
+Figures from the CI run of make test at commit f089f77 (25 min 1 s on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -155,17 +155,17 @@ Figures from the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores).
      - view
    * - output error after power-up
      - 1 mA, vin ramped in 10 us
-     - 0.002089
-     - 0.1827
-     - 1.892
+     - 0.002085
+     - 0.182
+     - 1.774
      - 30 max
      - mV
      - extracted
    * - output error
      - 0.1 to 2 mA
-     - 0.0544
-     - 0.2712
-     - 2.508
+     - 0.0545
+     - 0.2706
+     - 2.392
      - 30 max
      - mV
      - extracted
@@ -173,95 +173,95 @@ Figures from the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores).
      - 0.1 to 2 mA, 40 seeds at each corner
      - 0.0837
      - -
-     - 7.944
+     - 7.843
      - 30 max
      - mV
      - extracted
    * - load regulation
      - 0.1 to 2 mA
-     - 0.0431
-     - 0.07352
-     - 0.4273
+     - 0.04042
+     - 0.07158
+     - 0.4284
      - 
      - mV/mA
      - extracted
    * - dropout
      - 2 mA
-     - 29.42
-     - 34.02
+     - 29.43
+     - 34.01
      - 36.7
      - 120 max (stretch 80)
      - mV
      - extracted
    * - phase margin
      - 0.1, 0.3, 1 and 2 mA
-     - 57.54
-     - 61.81
+     - 57.62
+     - 61.78
      - 79.26
      - 50 min
      - deg
      - extracted
    * - unity-gain frequency
      - 0.1, 0.3, 1 and 2 mA
-     - 1.724
-     - 1.986
-     - 2.145
+     - 1.722
+     - 1.982
+     - 2.141
      - 
      - MHz
      - extracted
    * - phase margin, no external load
      - 16 uA bleed and divider only
-     - 28.93
-     - 28.93
-     - 31.6
+     - 29.11
+     - 29.11
+     - 31.77
      - 25 min (own row)
      - deg
      - extracted
    * - phase margin, test mux on
      - vout, fb or gate on atest with 20 pF, 0.1 and 2 mA
-     - 57.56
-     - 61.83
+     - 57.63
+     - 61.78
      - 79.51
      - 50 min (own row)
      - deg
      - extracted
    * - undershoot
      - 0.1 to 2 mA in 1 us
-     - 24.25
-     - 30.92
-     - 39.86
+     - 24.35
+     - 31.06
+     - 40.12
      - 100 max
      - mV
      - extracted
    * - overshoot
      - 2 to 0.1 mA in 1 us
-     - 27.86
-     - 34.84
-     - 42.86
+     - 27.95
+     - 34.95
+     - 43.11
      - 
      - mV
      - extracted
    * - power-up overshoot
      - 1 mA, vin ramped in 10 us
-     - 45.52
-     - 55.42
-     - 70.26
+     - 45.63
+     - 55.56
+     - 70.48
      - 
      - mV
      - extracted
    * - supply rejection
      - 1 kHz, 2 mA, vin 1.2 and 1.32 V
-     - 48.39
-     - 60.5
-     - 64.83
+     - 48.28
+     - 60.49
+     - 64.82
      - 40 min
      - dB
      - extracted
    * - supply rejection
      - 1 MHz, 2 mA, vin 1.2 and 1.32 V
-     - 5.184
-     - 5.883
-     - 7.425
+     - 5.122
+     - 5.854
+     - 7.396
      - 20 min (stretch)
      - dB
      - extracted
@@ -285,15 +285,15 @@ Figures from the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores).
      - vout 0.95 to 1.05 V, and ff at -40 C
      - 1.749
      - 1.841
-     - 1.974
+     - 1.975
      - 2.000 max (own row)
      - mA
      - schematic
    * - vout movement, mux selecting
      - pin at 0 V or 1.0 V, msel stepped
-     - 8.161
-     - 8.164
-     - 9.543
+     - 8.159
+     - 8.162
+     - 9.584
      - 30 max (own row)
      - mV
      - extracted
@@ -347,20 +347,36 @@ Figures from the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores).
      - extracted
    * - fb while judged, good part
      - lowest over the judged clocks
-     - 799.7
-     - 799.9
-     - 801.2
+     - 799.5
+     - 799.8
+     - 801.1
      - 
      - mV
      - extracted
    * - 
      - highest over the judged clocks
      - 800.4
-     - 800.5
-     - 802.3
+     - 800.4
+     - 802.2
      - 
      - mV
      - extracted
+   * - vout movement, self-test
+     - good part, from start to 5 us after done
+     - 8.496
+     - 10.33
+     - 10.33
+     - 50 max (own row)
+     - mV
+     - extracted
+   * - test load, peak during a step
+     - every step up and down, vout 0.95 to 1.05 V, and ff at -40 C
+     - 1.75
+     - 1.842
+     - 1.975
+     - 2.000 max (own row)
+     - mA
+     - schematic
 
 .. end of electrical table
 
@@ -384,18 +400,18 @@ blocks as schematics, except where a caption says otherwise.
 .. figure:: plots/psrr.png
 
    Supply rejection at 2 mA from the 1.2 V rail (psrr bench). The rejection falls with the loop
-   gain above a few kHz and is 5.2 to 6.7 dB at 1 MHz from this rail in the CI run, well short
+   gain above a few kHz and is 5.1 to 6.7 dB at 1 MHz from this rail in the CI run, well short
    of the 20 dB stretch row.
 
 .. figure:: plots/load_step.png
 
-   Load step from 0.1 to 2 mA and back with 1 us edges (step bench). The CI run gave 30.9 mV of
-   undershoot at typical and 39.9 mV at ff, 105 C.
+   Load step from 0.1 to 2 mA and back with 1 us edges (step bench). The CI run gave 31.1 mV of
+   undershoot at typical and 40.1 mV at ff, 105 C.
 
 .. figure:: plots/powerup.png
 
    Power-up with vin ramped from 0 to 1.2 V in 10 us at 1 mA (powerup bench). vout follows vin
-   until the loop takes over. In the CI run it overshot by 55 mV at typical and stayed within
+   until the loop takes over. In the CI run it overshot by 56 mV at typical and stayed within
    30 mV of 1.000 V from 10.4 us on, as the ramp ends.
 
 .. figure:: plots/selftest.png
@@ -424,6 +440,49 @@ about a microsecond with no load.
 
 .. power-down table: written by doc/datasheet_table.tcl, do not edit by hand
 
+Figures of the power-down bench in the CI run of make test at commit f089f77 (25 min 1 s on 8 cores), at 0.1 and 2 mA, the worst of the two.
+The core is its extracted layout, the other blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v32_105c
+     - limit
+   * - current from vin with en low (uA)
+     - 0.03782
+     - 0.01124
+     - 2.05
+     - 1 max (10 max at ff)
+   * - vout peak while vin ramps with en low (mV)
+     - 36.68
+     - 34.06
+     - 37.46
+     - 100 max
+   * - start, en rising to vout within 30 mV (us)
+     - 1.83
+     - 2.481
+     - 1.374
+     - 20 max
+   * - overshoot at start (mV)
+     - 23.92
+     - 22.65
+     - 29.89
+     - 100 max
+   * - peak current from vin at start (mA)
+     - 2.066
+     - 2.068
+     - 2.071
+     - 5 max
+   * - discharge, en falling to vout below 0.1 V (us)
+     - 0.9603
+     - 1.212
+     - 0.835
+     - 50 max
+
 .. end of power-down table
 
 The power-down bench ramps vin from 0 V in 10 us with en low, raises en with a load of 1 V /
@@ -437,7 +496,8 @@ when hot, so its limit is 10 uA at ff and 1 uA elsewhere. These rows are the pro
 
    Power-down bench at typical with 2 mA of load (``make plots``). vin ramps with en low until
    11 us, en rises at 15 us with the load switched on, and the load goes off at 36 us, 1 us
-   before en falls.
+   before en falls. The bench's switch drops the 2 mA at once, so vout jumps toward vin just
+   before en falls. Load steps with 1 us edges are the step bench's.
 
 Self-test
 ---------
@@ -478,7 +538,7 @@ load bench's at typical in the CI run.
      - 0.966 mA
    * - 80 to 99
      - 15
-     - 1.805 mA
+     - 1.806 mA
    * - 100 to 107
      - 8
      - 0.966 mA
@@ -561,7 +621,7 @@ and the Miller zero come out of the model's node equations.
 
 .. model table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the model bench in the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores). They come from the model, with its
+Figures of the model bench in the CI run of make test at commit f089f77 (25 min 1 s on 8 cores). They come from the model, with its
 parameters taken from the extracted core at each corner.
 
 .. list-table::
@@ -596,7 +656,7 @@ typical. The transistors in that comparison are the extracted core with phelio_c
 load bench's surroundings, swept from 0.1 to 2 mA. The model's phase margin and dropout are
 also held to the specification's 50 degrees and 120 mV at every corner (own rows), which is how
 the planted fault with a Miller capacitor of a tenth its size is caught. In the CI run the
-loop bench on the whole macro with the extracted core gave 61.8, 63.8 and 57.5 degrees at tt, ss and ff (worst of 0.1 and
+loop bench on the whole macro with the extracted core gave 61.8, 63.8 and 57.6 degrees at tt, ss and ff (worst of 0.1 and
 2 mA), and the dropout bench 34.0, 36.7 and 29.4 mV.
 
 The model is meant for long records that the transistors would make too slow, such as system
@@ -609,15 +669,15 @@ Sequencer
 
 phelio_seq is synthesised and routed with the kit's stock OpenROAD flow (flow/, ``make
 flow-bench``) at 5 MHz with a 5 % derate, timed at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) standard-cell corners. In the CI run the flow bench synthesised 81 cells, 14 of them
-flip-flops, and placed 99 instances with the flow's own buffers and tap cells on an
-11446 um2 die. The worst setup slack is on the 10 ns bound that the constraints put on the
-asynchronous rst_n. The worst clocked path (start to tl[0]) has 97.9 ns of slack in the flow's
-own final report.
+-40 C) standard-cell corners. In the CI run the flow bench synthesised 159 cells, 25 of them
+flip-flops, and placed 185 instances with the flow's own buffers and tap cells on an
+18402 um2 die. The worst setup slack is on the 10 ns bound that the constraints put on the
+asynchronous rst_n and en. The worst clocked path (start to count[4]) has 97.64 ns of slack in
+the flow's own final report.
 
 .. sequencer table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the logic and flow benches in the CI run of make test at commit 6c0e9f5 (12 min 10 s on 8 cores). The first two come from the
+Figures of the logic and flow benches in the CI run of make test at commit f089f77 (25 min 1 s on 8 cores). The first two come from the
 RTL in Icarus, the others from the routed layout in OpenROAD.
 
 .. list-table::
@@ -634,10 +694,10 @@ RTL in Icarus, the others from the routed layout in OpenROAD.
      - 0
      - 0
    * - worst setup slack, slow and fast, 5 % derate (ns)
-     - 9.052
+     - 9.177
      - 0 min
    * - worst hold slack, slow and fast, 5 % derate (ns)
-     - 0.1152
+     - 0.1067
      - 0 min
    * - routing and antenna violations
      - 0

@@ -148,7 +148,7 @@ proc sheet::main {spec run} {
         [list "fb while judged, good part" "lowest over the judged clocks" selftest fb_min_mv $every $typical "" min mV] \
         [list "" "highest over the judged clocks" selftest fb_max_mv $every $typical "" max mV] \
         [list "vout movement, self-test" "good part, from start to 5 us after done" selftest vout_dev_mv $every $typical "50 max (own row)" max mV] \
-        [list "test load, peak during a step" "every step up and down, vout 0.95 to 1.05 V" tload i_peak_ma $every_at ${typical}_* "2.000 max (own row)" max mA] \
+        [list "test load, peak during a step" "every step up and down, vout 0.95 to 1.05 V, and ff at -40 C" tload i_peak_ma $every_at ${typical}_* "2.000 max (own row)" max mA] \
     ]
     set rows {}
     foreach entry $electrical {

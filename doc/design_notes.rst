@@ -334,10 +334,11 @@ The flow bench's worst setup slack is the 10 ns bound on the asynchronous rst_n,
 path. Before en was added, the worst clocked path (start to tl[0]) had 97.9 ns of slack in the
 flow's final report of the CI run, and the flow's repair after the clock tree added one hold
 buffer, on the path from start into start_seen (4_1_cts.log of a `make flow-bench` run at the
-same flow setup). With en and its synchroniser the same path has 97.64 ns, and the repair adds a
-second hold buffer, between the synchroniser's two flops (4_1_cts.log of a `make flow-bench` run).
-en is bounded from its pin like rst_n, and its bound has 9.69 ns of slack at the slow corner
-(flow bench run).
+same flow setup). With en, its synchroniser and the hold-off counter the worst clocked path is
+start to count[4], with 97.64 ns of slack (the flow's final report in the CI run at f089f77), and
+the repair adds a second hold buffer, between the synchroniser's two flops (4_1_cts.log of a
+`make flow-bench` run). en is bounded from its pin like rst_n, and its bound has 9.69 ns of slack
+at the slow corner (flow bench run).
 
 The first draft of the new testbench cases had two faults of its own, both found before any
 result was taken. A check of the count of cut runs read the counter before the monitor had
@@ -435,6 +436,12 @@ ahead of them at ff, and the filtered bias is up to 11.7 mV off for a moment at 
 It raises no peak, because it comes after the drains have settled. The EA tail moves by up to
 0.82 % 1 us after a change of code (tload bench at ff), against 0.1 % before and the plan's 1 %.
 
+With the slow stages and the sequencer's ramp-down, vout stays within 10.3 mV of 1.000 V from
+start until 5 us after done at typical, 8.5 mV at ss, -40 C and 10.2 mV at ff, 105 C (selftest
+bench in the CI run at f089f77, extracted core), against the 66 mV opening dip and the 1.18 V
+peak after done before. The load peaks at 1.842 mA during the steps at the three corners and at
+1.975 mA, its settled code 15, at ff, -40 C (tload bench in the same run).
+
 Operating points with the quiet test load
 -----------------------------------------
 
@@ -451,3 +458,33 @@ bench that falls to nothing below 0.2 V, as a real load does. It is the same cur
 vout is above 0.2 V, and all twelve runs converge. The benches gave the same figures as before at
 ss, -40 C (for example 36.7 mV of dropout and 63.8 deg of phase margin at 0.1 mA, signoff sim of
 loop, dropout, step, psrr and load at ss).
+
+In the CI run at f089f77 one run still needed ngspice's transient fallback, the loop bench at
+ss, -40 C with 0.1 mA and the gate selected on atest (msel 11), for its second AC sweep. signoff
+notes that a node may then be unsettled. Its phase margin, 63.80 deg, is the same as with vout or
+fb selected and with the mux open (63.76 to 63.80 deg in the same run), so we took the operating
+point as sound.
+
+Crossings with power-down
+-------------------------
+
+`make crossings` now runs the pd bench as well, and each signoff sim there takes 8 cores, which
+brought the run to 56 minutes while `make plots` shared the machine. doc/crossings.rst lists four
+misses, and none of them is a failure of a block that this change brought:
+
+- pd_off_current (1 uA) is printed as missed at the two crossings that are hot, ff at 1.14 V and
+  105 C (1.778 uA) and ff at 1.32 V and 105 C with wcs passives (2.049 uA). The crossings replace
+  each row's corners with their own, and the 1 uA row is meant for typical and for ss, -40 C.
+  Hot, the pass device's leakage is held to 10 uA by pd_off_current_hot, which both meet.
+- loop_zero_load gives 24.84 deg against its 25 deg at ff, 1.32 V, -40 C. This own row came in
+  after the previous crossings run, and the design before power-down gives 24.68 deg at the same
+  point (loop bench at iload=0 on a scratch worktree of 28da574), so the bleed's margin at zero
+  load is a little short when fast and cold with or without this change. The load range starts
+  at 0.1 mA, where the same crossing gives 56.7 deg, so we list it rather than spend more of
+  the quiescent current on the bleed.
+- mux_phase_margin at ss, -40 C with bcs passives has no value for msel 11 at 0.1 mA. The second
+  AC sweep of that run found no operating point, and ngspice's transient fallback stopped at the
+  atest pad's ESD diode. The same deck at the sign-off corner needed that fallback in the CI run
+  (see Operating points with the quiet test load). The other selections at that crossing give
+  60.1 deg or more, and the mux open 60.1 deg at 0.1 mA.
+
