@@ -435,8 +435,8 @@ gate to vin, and discharges vout through a long NMOS. The bench bias may stay on
 into the shunt. vout stays near 0 V while vin ramps with en low, so the CDR domain never sees a
 supply that the controller did not ask for. When en rises the bias returns and the error
 amplifier pulls the gate down, so vout rises under the loop's control with little overshoot and
-an inrush of a few tenths of a milliampere above the load. When en falls vout is discharged in
-about a microsecond with no load.
+an inrush of about 0.1 mA above the load. When en falls vout is discharged in about a
+microsecond with no load (power-down table below).
 
 .. power-down table: written by doc/datasheet_table.tcl, do not edit by hand
 
@@ -558,7 +558,8 @@ en can therefore end a run with pass low, but it can never pass a bad part. A fa
 run on leaves done and pass as they were, so the last verdict can be read in power-down.
 
 Each switch of the test load turns on and off through a slow stage, so the load current moves in
-about a microsecond, and the ramp-down leaves the loop one LSB before test_en falls. vout
+0.5 to 1.9 us (10 to 90 %, tload bench in the CI run, schematic), and the ramp-down leaves the
+loop one LSB before test_en falls. vout
 therefore stays close to 1.000 V through the whole run, and a system can run the self-test at
 power-on with the CDR alive. The own row selftest_quiet holds vout within 50 mV of 1.000 V from
 start until 5 us after done on a good part at every corner.

@@ -256,17 +256,23 @@ module phelio_seq_tb;
             fail($sformatf("outputs moved after the cut run (%s)", where));
     endtask
 
-    // raises en and checks that a waiting start runs exactly at the end of the hold-off
-    task automatic hold_off_then_run(bit expected);
-        en = 1'b1;
-        wait_clocks(SYNC_CLOCKS + HOLDOFF_CLOCKS - 1);
+    // Waits the given clocks, which must leave one clock of the hold-off, and checks that the
+    // waiting start runs exactly on its last edge and ends with the expected verdict.
+    task automatic run_at_hold_off_end(int clocks, bit expected, string what);
+        wait_clocks(clocks);
         if (test_en !== 1'b0)
             fail("run began during the hold-off");
         count_runs();
         wait_clocks(1);
         if (test_en !== 1'b1 || tl !== code_at(0))
-            fail("waiting start did not run at the end of the hold-off");
+            fail($sformatf("%s did not run at the end of the hold-off", what));
         finish_run(expected);
+    endtask
+
+    // raises en and checks that a waiting start runs exactly at the end of the hold-off
+    task automatic hold_off_then_run(bit expected);
+        en = 1'b1;
+        run_at_hold_off_end(SYNC_CLOCKS + HOLDOFF_CLOCKS - 1, expected, "waiting start");
     endtask
 
     task automatic check_idle(int clocks, logic done_level, logic pass_level, string what);
@@ -549,14 +555,7 @@ module phelio_seq_tb;
         start = 1'b0;
         if (done !== 1'b0 || pass !== 1'b0)
             fail("old verdict not cleared by the start");
-        wait_clocks(SYNC_CLOCKS + HOLDOFF_CLOCKS - 2);
-        if (test_en !== 1'b0)
-            fail("run began during the hold-off");
-        count_runs();
-        wait_clocks(1);
-        if (test_en !== 1'b1)
-            fail("start pulse raised with en did not run at the end of the hold-off");
-        finish_run(1'b1);
+        run_at_hold_off_end(SYNC_CLOCKS + HOLDOFF_CLOCKS - 2, 1'b1, "start pulse raised with en");
 
         // done from the last run falls as the start is taken, and the run waits for the end of
         // the hold-off
@@ -571,13 +570,7 @@ module phelio_seq_tb;
         if (test_en !== 1'b0 || done !== 1'b0 || pass !== 1'b0)
             fail($sformatf("after a start 51 clocks into the hold-off: test_en %b, done %b, pass %b",
                 test_en, done, pass));
-        wait_clocks(SYNC_CLOCKS + HOLDOFF_CLOCKS - 52);
-        if (test_en !== 1'b0)
-            fail("run began during the hold-off");
-        wait_clocks(1);
-        if (test_en !== 1'b1)
-            fail("start did not run at the end of the hold-off");
-        finish_run(1'b1);
+        run_at_hold_off_end(SYNC_CLOCKS + HOLDOFF_CLOCKS - 52, 1'b1, "start");
 
         case_name = "start on the last clock of the hold-off";
         en = 1'b0;
@@ -674,14 +667,7 @@ module phelio_seq_tb;
         start = 1'b0;
         if (test_en !== 1'b0 || done !== 1'b0)
             fail("start right after the pulse did not wait for the hold-off");
-        wait_clocks(HOLDOFF_CLOCKS - 2);
-        if (test_en !== 1'b0)
-            fail("run began during the hold-off");
-        count_runs();
-        wait_clocks(1);
-        if (test_en !== 1'b1)
-            fail("start did not run at the end of the hold-off");
-        finish_run(1'b1);
+        run_at_hold_off_end(HOLDOFF_CLOCKS - 2, 1'b1, "start");
 
         case_name = "en low for one clock on a bad part";
         flags.offset[15] = -0.060;

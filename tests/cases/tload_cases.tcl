@@ -29,6 +29,21 @@ proc ramp_of {index} {
     return [expr {[dict exists $ramps $index] ? [dict get $ramps $index] : 1.0}]
 }
 
+# A trapezoid from base up to peak between start and stop, flat from top_from to top_to;
+# outside it the value stays as given
+proc trapezoid {t start top_from top_to stop base peak value} {
+    if {$t <= $start || $t >= $stop} {
+        return $value
+    }
+    if {$t < $top_from} {
+        return [expr {$base + ($t - $start) / ($top_from - $start) * ($peak - $base)}]
+    }
+    if {$t <= $top_to} {
+        return $peak
+    }
+    return [expr {$peak - ($t - $top_to) / ($stop - $top_to) * ($peak - $base)}]
+}
+
 # time grid: every 0.25 us, each event and the corners of every feature below
 set points {}
 for {set i 0} {$i * 0.25 <= $end + 1e-9} {incr i} {
@@ -71,24 +86,8 @@ foreach t $times {
     }
 
     # overshoot after 8 to 15, and a bump as 15 to 8 begins
-    if {$t > 43.7 && $t < 44.0} {
-        if {$t >= 43.75 && $t <= 43.85} {
-            set load 1.85e-3
-        } elseif {$t < 43.75} {
-            set load [expr {1.80e-3 + ($t - 43.7) / 0.05 * 0.05e-3}]
-        } else {
-            set load [expr {1.85e-3 - ($t - 43.85) / 0.15 * 0.05e-3}]
-        }
-    }
-    if {$t > 50.0 && $t < 50.2} {
-        if {$t >= 50.05 && $t <= 50.15} {
-            set load 1.90e-3
-        } elseif {$t < 50.05} {
-            set load [expr {1.80e-3 + ($t - 50.0) / 0.05 * 0.10e-3}]
-        } else {
-            set load [expr {1.90e-3 - ($t - 50.15) / 0.05 * 0.10e-3}]
-        }
-    }
+    set load [trapezoid $t 43.7 43.75 43.85 44.0 1.80e-3 1.85e-3 $load]
+    set load [trapezoid $t 50.0 50.05 50.15 50.2 1.80e-3 1.90e-3 $load]
 
     # bias rises 5 mV after 8 to 15 and dips 8 mV after 15 to 8
     set bias 0.3239

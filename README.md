@@ -135,7 +135,8 @@ en rises, and after a reset. A start seen while en is low or during the hold-off
 hold-off's end, so a system can tie start to en. A run steps the load code 1, 2, 4, 8 and 15,
 judging both flags on the last 4 of each 20 clocks, then steps down through 8, 4, 2 and 1 for
 8 clocks each before test_en falls and done rises, 132 clocks in all. The test load's switches
-move on slow stages, so the load current changes in about a microsecond. If en falls during a
+move on slow stages, so the load current changes in 0.5 to 1.9 us (tload bench in the CI run,
+schematic). If en falls during a
 run, the run ends on the clock after the synchroniser has seen it, with done high and pass low,
 so an en glitch can end a run but never pass a bad part.
 
@@ -146,7 +147,8 @@ crossings of the specified ranges (doc/crossings.rst, extracted core, the other 
 schematics). Four rows are listed there as missed or not measured, and the design notes (Crossings
 with power-down) give the reason for each: the 1 uA power-down row applied at the hot crossings,
 whose own limit there is 10 uA, 24.8 deg of margin at zero load at ff, 1.32 V, -40 C against the own
-row's 25 deg (24.7 deg before power-down was added), and a run of the loop bench with the gate
+row's 25 deg (24.7 deg before power-down was added, loop bench on commit 28da574 with the
+extracted core), and a run of the loop bench with the gate
 selected that found no operating point at ss, -40 C with bcs passives.
 
 The Verilog-A model (model/phelio_ldo.va) takes every parameter from held-node simulations of the
