@@ -113,10 +113,15 @@ datasheet-table:
 	test -n "$(RUN)" || { echo 'name the run: make datasheet-table RUN="..."' >&2; exit 1; }
 	tclsh doc/datasheet_table.tcl $(BUILD)/signoff/phelio/spec "$(RUN)"
 
-# main job: the whole circuit at typical, powered up and running its self-test
-sim: all
-	$(SIGNOFF) sim signoff/phelio.toml powerup --corner $(CORNER)
-	$(SIGNOFF) sim signoff/phelio.toml selftest --corner $(CORNER)
+# main job: the whole circuit at typical, powered up and running its self-test. The build is
+# inside the timed part, so a clean clone reports the whole job.
+sim:
+	@started=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory all \
+		&& $(SIGNOFF) sim signoff/phelio.toml powerup selftest --corner $(CORNER) || status=$$?; \
+	elapsed=$$(( $$(date +%s) - started )); \
+	echo "make sim took $$((elapsed / 60)) min $$((elapsed % 60)) s"; \
+	exit $$status
 
 # measurement code tests
 unit:
