@@ -5,6 +5,7 @@ phelio loop gain, broken between fb and the error amplifier input
 .include lib/enable.sp
 .include lib/load.sp
 .include lib/controls_off.sp
+.include lib/source_stepping.sp
 
 .param iload=1m
 
@@ -31,6 +32,10 @@ let return = v(fb)
 let probe = i(vinj)
 wrdata voltage.txt forward return probe
 
+* The second sweep solves its operating point from a fresh start, as the first does. Started from
+* the state that the first sweep leaves, gmin and source stepping both failed at ss, -40 C with
+* the gate on atest, and ngspice's transient fallback left the 20 pF pin at 0.10 V against 0.46 V.
+reset
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 50 10 1g
