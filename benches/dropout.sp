@@ -5,6 +5,7 @@ phelio dropout at 2 mA, input swept down from 1.32 V
 .include lib/enable.sp
 .include lib/load.sp
 .include lib/controls_off.sp
+.include lib/source_stepping.sp
 
 VSUP vsup 0 1.32
 RSUP vsup vin 0.2

@@ -5,6 +5,7 @@ phelio load regulation, DC sweep of the load from 0.1 to 2 mA
 .include lib/enable.sp
 .include lib/load.sp
 .include lib/controls_off.sp
+.include lib/source_stepping.sp
 
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.2

@@ -5,6 +5,7 @@ phelio supply rejection at 2 mA
 .include lib/enable.sp
 .include lib/load.sp
 .include lib/controls_off.sp
+.include lib/source_stepping.sp
 
 VSUP vsup 0 dc {vdd} ac 1
 RSUP vsup vin 0.2
