@@ -17,10 +17,16 @@ VLOADSET loadset 0 0.1m
 XLOAD load loadset cdr_load
 CLOAD vout 0 2p
 
+* The mean from 5 to 15 us of a 30 us record equals the mean from 20 to 30 us to 0.1 nA (iq bench
+* at tt), so the record ends at 15 us. Between the clock's edges the current is flat, so the
+* largest step is 50 ns. With that and reltol=1e-3 iq moved by 1.5 nA or less (iq bench at the
+* three corners).
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 30u
+option reltol=1e-3
+save vsup#branch vsense#branch
+tran 5n 15u 0 50n
 let supply = -i(vsup)
 let load = i(vsense)
 wrdata iq.txt supply load

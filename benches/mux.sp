@@ -3,6 +3,7 @@ phelio test mux selections at 1 mA with the atest pin precharged to 0 V or 1.0 V
 .include ../spice/phelio.spice
 .include lib/inputs.sp
 .include lib/enable.sp
+.include lib/source_stepping.sp
 
 * codes applied at 5, 20 and 35 us; a direct selection keeps its first code
 .param code1=1 code2=1 code3=1 precharge=0 edge=2n
@@ -44,63 +45,60 @@ VHOLD hold 0 pwl(0 1 2u 1 {2u + edge} 0)
 SPRE precharge_src atest_pad hold 0 tester_channel
 .model tester_channel sw vt=0.5 vh=0 ron=50 roff=1e9
 
+* step control
+* Each reset reads the netlist again and drops options set in .control, so this is a card. The
+* clock's edges set most time points, and reltol=3e-3 with a 100 ns largest step holds every
+* figure within 0.04 mV of 20 ns steps at reltol=1e-4 (mux bench, three corners).
+.option reltol=3e-3
+.save v(vout) v(msel0) v(msel1)
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-* vout, then fb, then gate, each from 00 with the pin at 0 V and at 1.0 V
-alterparam code1=1
-alterparam code2=1
-alterparam code3=1
-alterparam precharge=0
-reset
-tran 20n 20u
-wrdata mux_vout_low.txt v(vout) v(msel0) v(msel1) v(atest)
-
-alterparam precharge=1.0
-reset
-tran 20n 20u
-wrdata mux_vout_high.txt v(vout) v(msel0) v(msel1) v(atest)
-
+* fb, then gate, each from 00 with the pin at 0 V and at 1.0 V
+* vout peaks 1.2 to 3.4 us after fb is selected and within 0.4 us of gate (three corners).
 alterparam code1=2
 alterparam code2=2
 alterparam code3=2
 alterparam precharge=0
 reset
-tran 20n 20u
-wrdata mux_fb_low.txt v(vout) v(msel0) v(msel1) v(atest)
+tran 20n 10u 0 100n
+wrdata mux_fb_low.txt v(vout) v(msel0) v(msel1)
 
 alterparam precharge=1.0
 reset
-tran 20n 20u
-wrdata mux_fb_high.txt v(vout) v(msel0) v(msel1) v(atest)
+tran 20n 10u 0 100n
+wrdata mux_fb_high.txt v(vout) v(msel0) v(msel1)
 
 alterparam code1=3
 alterparam code2=3
 alterparam code3=3
 alterparam precharge=0
 reset
-tran 20n 20u
-wrdata mux_gate_low.txt v(vout) v(msel0) v(msel1) v(atest)
+tran 20n 7u 0 100n
+wrdata mux_gate_low.txt v(vout) v(msel0) v(msel1)
 
 alterparam precharge=1.0
 reset
-tran 20n 20u
-wrdata mux_gate_high.txt v(vout) v(msel0) v(msel1) v(atest)
+tran 20n 7u 0 100n
+wrdata mux_gate_high.txt v(vout) v(msel0) v(msel1)
 
 * stepped 01, 11, 10
+* vout selected from 00 is read from these records up to the second code, so it has no run of
+* its own. After the last code vout peaks within 1.2 us (ff) or drifts slowly (tt, ss).
 alterparam code1=1
 alterparam code2=3
 alterparam code3=2
 alterparam precharge=0
 reset
-tran 20n 45u
-wrdata mux_stepped_low.txt v(vout) v(msel0) v(msel1) v(atest)
+tran 20n 38u 0 100n
+wrdata mux_stepped_low.txt v(vout) v(msel0) v(msel1)
 
 alterparam precharge=1.0
 reset
-tran 20n 45u
-wrdata mux_stepped_high.txt v(vout) v(msel0) v(msel1) v(atest)
+tran 20n 38u 0 100n
+wrdata mux_stepped_high.txt v(vout) v(msel0) v(msel1)
 .endc
 
 .end

@@ -32,8 +32,19 @@ CLOAD vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-* The record ends 51 us after en falls, just long enough to time a discharge of up to 50 us.
+
+* reltol=1e-3 saves a third of the time points, most of which come from the clock's edges, and
+* moves no figure by more than 0.1 % of its limit (pd bench, three corners, both loads). The
+* 10 ns largest step stays because the overshoot at start rose by 0.5 mV at 20 ns and by 1.6 mV
+* at 50 ns (pd bench at ss, 0.1 mA).
+option reltol=1e-3
+save v(vout) v(en) v(load_on) i(vsup)
+
+* The run stops at the first point below 0.1 V after en falls at 37 us. A part that does not
+* discharge runs on to 51 us past en's fall, long enough to time a discharge of up to 50 us.
+stop when time > 37u when v(vout) < 0.1
 tran 10n 88u uic
+
 let supply = -i(vsup)
 let vout = v(vout)
 let en = v(en)

@@ -52,6 +52,11 @@ CFLAGHI flag_hi 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+save v(vin) v(en) v(start_src) v(test_en) v(done) v(pass) v(xdut.fb) v(vout)
+
+* The step stays at 2 ns with the configuration's tolerances. Every larger step or looser
+* tolerance that we tried lost the time step in some run once the comparators were clocked
+* (design notes, Self-test run time).
 tran 2n $&tstop
 let supply = v(vin)
 let power = v(en)

@@ -44,7 +44,10 @@ XDUT vout 0 ibias tl0 tl1 tl2 tl3 bleed phelio_tload
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 90u
+
+* The switch gates move in 0.5 to 2 us and the inverters' edges are breakpoints, so a 20 ns
+* largest step gives the same currents and peaks as 5 ns (tload bench at tt).
+tran 5n 90u 0 20n
 let iload = -i(vload)
 let itail = -i(vtail)
 let bias = v(xdut.bias)

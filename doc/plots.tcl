@@ -136,7 +136,7 @@ gnuplot load_step "
 set title \"Load step 0.1 to 2 mA and back, 1 us edges\\n(signoff sim step, $view)\"
 set xlabel 'time (us)'
 set ylabel 'vout (mV)'
-set xrange \[18:46\]
+set xrange \[3:21\]
 plot [join $lines {, }]"
 
 # power-up at 1 mA
@@ -174,7 +174,7 @@ set data [simulate pd $typical pd.txt iload=0.002]
 gnuplot powerdown "
 set multiplot layout 2,1 title \"Power-down and start at 2 mA, [corner_label $typical]\\n(signoff sim pd, $view)\"
 set key outside right
-set xrange \[0:45\]
+set xrange \[0:40\]
 set ylabel 'volts'
 set yrange \[-0.1:1.4\]
 plot '$data' every ::1 using (\$1*1e6):4 with lines title 'en', \

@@ -41,14 +41,15 @@ test dropout-never {an output that never falls fails} -body {
 
 # step
 
-proc step_record {low_dip high_peak} {
+# 0 to 25 us in 0.1 us, vout at 1.0 V from 4.9 us on, the dip at 6 us and the peak at 16 us
+proc step_record {low_dip high_peak {start 1.0} {dip_at 60}} {
     set time {}
     set vout {}
-    for {set i 0} {$i <= 600} {incr i} {
+    for {set i 0} {$i <= 250} {incr i} {
         set t [expr {$i * 1e-7}]
-        set v 1.0
-        if {$i == 250} { set v [expr {1.0 - $low_dip}] }
-        if {$i == 450} { set v [expr {1.0 + $high_peak}] }
+        set v [expr {$i < 49 ? $start : 1.0}]
+        if {$i == $dip_at} { set v [expr {1.0 - $low_dip}] }
+        if {$i == 160} { set v [expr {1.0 + $high_peak}] }
         lappend time $t
         lappend vout $v
     }
@@ -63,9 +64,17 @@ test step-swapped {the two figures are not swapped} -body {
     lmap value [step_figures {*}[step_record 0.025 0.040]] {format %.3f $value}
 } -result {0.025 0.040}
 
+test step-level {the undershoot is taken from the level just before the rising edge} -body {
+    lmap value [step_figures {*}[step_record 0.040 0.025 1.010]] {format %.3f $value}
+} -result {0.040 0.025}
+
+test step-early {a dip before the rising edge is not counted} -body {
+    lmap value [step_figures {*}[step_record 0.040 0.025 1.0 30]] {format %.3f $value}
+} -result {0.000 0.025}
+
 test step-short {a record that stops early fails} -body {
-    run_post step step.txt [list " time vout" " 0 1.0" " 1e-5 1.0"]
-} -returnCodes error -match glob -result {*ends before 60 us*}
+    run_post step step.txt [list " time vout" " 0 1.0" " 1e-5 1.0" " 2e-5 1.0"]
+} -returnCodes error -match glob -result {*ends before 25 us*}
 
 # powerup
 
@@ -94,6 +103,14 @@ test powerup-never-printed {the post script prints the error of a part that neve
     run_post powerup powerup.txt $lines
 } -result "vout_err_mv = 180\novershoot_mv = 0\nt_settle_us not printed: vout never settles within 30 mV of 1.000 V"
 
+test powerup-short {a record that stops early fails} -body {
+    set lines [list " time vin vout"]
+    for {set i 0} {$i <= 25} {incr i} {
+        lappend lines " [expr {$i * 1e-6}] 1.2 1.0"
+    }
+    run_post powerup powerup.txt $lines
+} -returnCodes error -match glob -result {*ends before 30 us*}
+
 # psrr
 
 test psrr-known {40 dB at 1 kHz when vout carries a hundredth of the ripple} -body {
@@ -114,11 +131,19 @@ test psrr-garbled {a record with a text line fails} -body {
 
 test iq-known {supply less load over the last 10 us} -body {
     set lines [list " time supply load"]
-    for {set i 0} {$i <= 31} {incr i} {
-        lappend lines " [expr {$i * 1e-6}] [expr {$i < 20 ? 5e-3 : 1.12e-4}] 1e-4"
+    for {set i 0} {$i <= 16} {incr i} {
+        lappend lines " [expr {$i * 1e-6}] [expr {$i < 5 ? 5e-3 : 1.12e-4}] 1e-4"
     }
     run_post iq iq.txt $lines
 } -result {iq_ua = 12}
+
+test iq-short {a record that stops early fails} -body {
+    set lines [list " time supply load"]
+    for {set i 0} {$i <= 12} {incr i} {
+        lappend lines " [expr {$i * 1e-6}] 1.12e-4 1e-4"
+    }
+    run_post iq iq.txt $lines
+} -returnCodes error -match glob -result {*ends before 15 us*}
 
 test iq-missing {a missing record fails} -body {
     set env(SIGNOFF_DIR) [file join $here cases no_such_run]

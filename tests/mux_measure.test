@@ -16,7 +16,7 @@ proc run_post {folder} {
     return [list $status $output]
 }
 
-test known-answer {every case and the worst, which is a dip late in the stepped record} -body {
+test known-answer {every case and the worst, a dip late in the stepped record; vout from 00 comes from the stepped records before 20 us} -body {
     run_post [file join $cases mux_known]
 } -result {0 {glitch_vout_low_mv = 0.3
 glitch_vout_high_mv = 0.2
@@ -59,9 +59,38 @@ test glitch-early-edge {an edge within the settling window of the start fails} -
     mux::glitch {0 0.5e-6 1e-6 2e-6} {1 1 1 1} {0 1.2 1.2 1.2} {0 0 0 0}
 } -returnCodes error -match glob -result {msel switches before*}
 
-test missing-case {a run folder without every case record fails} -body {
+# vout selected at 1.5 us; vout rises 4 mV at 3 us and dips 9 mV at 4 us
+set part_time {0 1e-6 2e-6 3e-6 4e-6 5e-6}
+set part_vout {1.0 1.0 1.0 1.004 0.991 1.0}
+
+test vout-part-next-code {the vout part ends where msel1 rises to 11, and the dip after it is left out} -body {
+    set part [mux::vout_part $part_time $part_vout {0 0 1.2 1.2 1.2 1.2} {0 0 0 0 1.2 1.2}]
+    list [lindex $part 0] [format %.4f [mux::glitch {*}$part]]
+} -result {{0 1e-6 2e-6 3e-6} 0.0040}
+
+test vout-part-msel0-first {msel0 falling at 3.5 us ends the part before msel1 rising at 4.5 us} -body {
+    lindex [mux::vout_part $part_time $part_vout {0 0 1.2 1.2 0 0} {0 0 0 0 0 1.2}] 0
+} -result {0 1e-6 2e-6 3e-6}
+
+test vout-part-msel1-first {msel1 rising at 3.5 us ends the part before msel0 falling at 4.5 us} -body {
+    lindex [mux::vout_part $part_time $part_vout {0 0 1.2 1.2 1.2 0} {0 0 0 0 1.2 1.2}] 0
+} -result {0 1e-6 2e-6 3e-6}
+
+test vout-part-held {a record that holds 01 to its end is kept whole} -body {
+    format %.4f [mux::glitch {*}[mux::vout_part $part_time $part_vout {0 0 1.2 1.2 1.2 1.2} {0 0 0 0 0 0}]]
+} -result 0.0090
+
+test vout-part-gate-first {a record that selects gate (11) first fails} -body {
+    mux::vout_part $part_time $part_vout {0 0 1.2 1.2 1.2 1.2} {0 0 1.2 1.2 1.2 1.2}
+} -returnCodes error -match glob -result {the record does not select vout first*}
+
+test vout-part-fb-first {a record that selects fb (10) first fails} -body {
+    mux::vout_part $part_time $part_vout {0 0 0 0 1.2 1.2} {0 0 1.2 1.2 1.2 1.2}
+} -returnCodes error -match glob -result {the record does not select vout first*}
+
+test missing-case {a run folder without every record fails} -body {
     run_post [file join $cases mux_partial]
-} -match glob -result {1 {measurement failed: missing data file *mux_vout_high.txt*}}
+} -match glob -result {1 {measurement failed: missing data file *mux_fb_high.txt*}}
 
 test garbled-record {text in a record fails} -body {
     run_post [file join $cases mux_garbled]

@@ -38,6 +38,22 @@ proc figures_with {changes} {
             error "no row at $time"
         }
     }
+    return [figures_of $rows]
+}
+
+# Figures of the known record cut after the row at time last
+proc figures_until {last} {
+    set rows {}
+    foreach row $::known_rows {
+        if {[lindex $row 0] > $last} {
+            break
+        }
+        lappend rows $row
+    }
+    return [figures_of $rows]
+}
+
+proc figures_of {rows} {
     set columns {{} {} {} {} {}}
     foreach row $rows {
         foreach value $row index {0 1 2 3 4} {
@@ -111,7 +127,29 @@ test start-out-of-regulation {vout that ends 100 mV low gives no start time and 
 test no-discharge {vout that stays up after en falls gives no discharge time} -body {
     set figures [figures_with {{3.83e-05 2 1.0} {4e-05 2 1.0}}]
     list [dict exists $figures discharge] [dict get $figures notes]
-} -result {0 {{t_off_us not printed: vout never falls below 0.1 V after en falls}}}
+} -result {0 {{t_off_us not printed: vout never falls below 0.1 V in the 3 us of the record after en falls}}}
+
+test discharge-stopped {a run stopped at the first point below 0.1 V gives the discharge of the whole record} -body {
+    format %.4e [dict get [figures_until 3.83e-05] discharge]
+} -result 1.1990e-06
+
+test discharge-cut-short {a record that ends after en falls but before vout is below 0.1 V gives no discharge time} -body {
+    set figures [figures_until 3.73e-05]
+    list [dict exists $figures discharge] [dict get $figures notes]
+} -result {0 {{t_off_us not printed: vout never falls below 0.1 V in the 0.299 us of the record after en falls}}}
+
+test record-ends-before-en-falls {a record that ends before en falls fails} -body {
+    figures_until 3.7e-05
+} -returnCodes error -result {no fall crossing of 0.6}
+
+test stopped-record {the post script gives every figure from a run stopped at the discharge} -body {
+    run_post [file join $cases pd_stopped]
+} -result {0 {i_off_ua = 0.4
+vout_ramp_mv = 40
+t_start_us = 1.899
+overshoot_mv = 50
+i_peak_ma = 3
+t_off_us = 1.199}}
 
 test en-never-rises {a record in which en stays low fails} -body {
     set changes {}

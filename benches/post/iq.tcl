@@ -5,10 +5,10 @@ source [file join [file dirname [info script]] .. lib measure.tcl]
 measure::main {
     set data [measure::read [file join [measure::run_dir] iq.txt]]
     set time [measure::scale $data]
-    if {[lindex $time end] < 30e-6} {
-        error "the record ends before 30 us"
+    if {[lindex $time end] < 15e-6} {
+        error "the record ends before 15 us"
     }
-    set supply [measure::time_mean $time [measure::column $data supply] 20e-6 30e-6]
-    set load [measure::time_mean $time [measure::column $data load] 20e-6 30e-6]
+    set supply [measure::time_mean $time [measure::column $data supply] 5e-6 15e-6]
+    set load [measure::time_mean $time [measure::column $data load] 5e-6 15e-6]
     measure::emit iq_ua [expr {1e6 * ($supply - $load)}]
 }

@@ -71,9 +71,12 @@ proc pd::figures {time supply vout en load_on} {
         }
     }
 
-    # discharge with no external load
+    # discharge with no external load. The bench stops the run at the first point below 0.1 V, and
+    # a record that ends before that point gives no time.
     if {[catch {measure::crossing $time $vout 0.1 fall $fall} below]} {
-        dict lappend figures notes "t_off_us not printed: vout never falls below 0.1 V after en falls"
+        set span [expr {1e6 * ([lindex $time end] - $fall)}]
+        dict lappend figures notes "t_off_us not printed: vout never falls below 0.1 V\
+            in the [format %.3g $span] us of the record after en falls"
     } else {
         dict set figures discharge [expr {$below - $fall}]
     }

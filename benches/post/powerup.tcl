@@ -25,8 +25,8 @@ proc powerup_figures {time vout {band 0.030}} {
 measure::main {
     set data [measure::read [file join [measure::run_dir] powerup.txt]]
     set time [measure::scale $data]
-    if {[lindex $time end] < 50e-6} {
-        error "the record ends before 50 us"
+    if {[lindex $time end] < 30e-6} {
+        error "the record ends before 30 us"
     }
     lassign [powerup_figures $time [measure::column $data vout]] error overshoot settle
     measure::emit vout_err_mv [expr {1000.0 * $error}]
