@@ -139,7 +139,7 @@ name.
 
 .. electrical table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures from the CI run of make test at commit f089f77 (25 min 1 s on 8 cores).
+Figures from the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +155,9 @@ Figures from the CI run of make test at commit f089f77 (25 min 1 s on 8 cores).
      - view
    * - output error after power-up
      - 1 mA, vin ramped in 10 us
-     - 0.002085
-     - 0.182
-     - 1.774
+     - 0.0004432
+     - 0.1805
+     - 1.776
      - 30 max
      - mV
      - extracted
@@ -213,7 +213,7 @@ Figures from the CI run of make test at commit f089f77 (25 min 1 s on 8 cores).
      - 16 uA bleed and divider only
      - 29.11
      - 29.11
-     - 31.77
+     - 31.76
      - 25 min (own row)
      - deg
      - extracted
@@ -227,25 +227,25 @@ Figures from the CI run of make test at commit f089f77 (25 min 1 s on 8 cores).
      - extracted
    * - undershoot
      - 0.1 to 2 mA in 1 us
-     - 24.35
-     - 31.06
-     - 40.12
+     - 24.49
+     - 31.16
+     - 40.27
      - 100 max
      - mV
      - extracted
    * - overshoot
      - 2 to 0.1 mA in 1 us
-     - 27.95
-     - 34.95
-     - 43.11
+     - 27.92
+     - 34.85
+     - 43.01
      - 
      - mV
      - extracted
    * - power-up overshoot
      - 1 mA, vin ramped in 10 us
-     - 45.63
-     - 55.56
-     - 70.48
+     - 45.64
+     - 55.52
+     - 70.4
      - 
      - mV
      - extracted
@@ -293,7 +293,7 @@ Figures from the CI run of make test at commit f089f77 (25 min 1 s on 8 cores).
      - pin at 0 V or 1.0 V, msel stepped
      - 8.159
      - 8.162
-     - 9.584
+     - 9.609
      - 30 max (own row)
      - mV
      - extracted
@@ -307,17 +307,17 @@ Figures from the CI run of make test at commit f089f77 (25 min 1 s on 8 cores).
      - schematic
    * - comparator kickback on fb
      - during a decision
-     - 0.1416
-     - 0.1416
-     - 0.1851
+     - 0.1432
+     - 0.1432
+     - 0.1842
      - 2 max (own row)
      - mV
      - schematic
    * - comparator decision time
      - 5 mV overdrive
-     - 5.01
-     - 5.01
-     - 7.278
+     - 5.012
+     - 5.012
+     - 7.277
      - 20 max (own row)
      - ns
      - schematic
@@ -405,8 +405,8 @@ blocks as schematics, except where a caption says otherwise.
 
 .. figure:: plots/load_step.png
 
-   Load step from 0.1 to 2 mA and back with 1 us edges (step bench). The CI run gave 31.1 mV of
-   undershoot at typical and 40.1 mV at ff, 105 C.
+   Load step from 0.1 to 2 mA and back with 1 us edges (step bench). The CI run gave 31.2 mV of
+   undershoot at typical and 40.3 mV at ff, 105 C.
 
 .. figure:: plots/powerup.png
 
@@ -440,7 +440,7 @@ microsecond with no load (power-down table below).
 
 .. power-down table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the power-down bench in the CI run of make test at commit f089f77 (25 min 1 s on 8 cores), at 0.1 and 2 mA, the worst of the two.
+Figures of the power-down bench in the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on 8 cores), at 0.1 and 2 mA, the worst of the two.
 The core is its extracted layout, the other blocks are schematics.
 
 .. list-table::
@@ -453,34 +453,34 @@ The core is its extracted layout, the other blocks are schematics.
      - ff_1v32_105c
      - limit
    * - current from vin with en low (uA)
-     - 0.03782
-     - 0.01124
+     - 0.03761
+     - 0.01128
      - 2.05
      - 1 max (10 max at ff)
    * - vout peak while vin ramps with en low (mV)
      - 36.68
-     - 34.06
+     - 34.05
      - 37.46
      - 100 max
    * - start, en rising to vout within 30 mV (us)
-     - 1.83
-     - 2.481
-     - 1.374
+     - 1.828
+     - 2.478
+     - 1.368
      - 20 max
    * - overshoot at start (mV)
      - 23.92
-     - 22.65
-     - 29.89
+     - 22.68
+     - 29.84
      - 100 max
    * - peak current from vin at start (mA)
-     - 2.066
+     - 2.067
      - 2.068
      - 2.071
      - 5 max
    * - discharge, en falling to vout below 0.1 V (us)
-     - 0.9603
-     - 1.212
-     - 0.835
+     - 0.9566
+     - 1.21
+     - 0.8271
      - 50 max
 
 .. end of power-down table
@@ -622,7 +622,7 @@ and the Miller zero come out of the model's node equations.
 
 .. model table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the model bench in the CI run of make test at commit f089f77 (25 min 1 s on 8 cores). They come from the model, with its
+Figures of the model bench in the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on 8 cores). They come from the model, with its
 parameters taken from the extracted core at each corner.
 
 .. list-table::
@@ -678,7 +678,7 @@ the flow's own final report.
 
 .. sequencer table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the logic and flow benches in the CI run of make test at commit f089f77 (25 min 1 s on 8 cores). The first two come from the
+Figures of the logic and flow benches in the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on 8 cores). The first two come from the
 RTL in Icarus, the others from the routed layout in OpenROAD.
 
 .. list-table::

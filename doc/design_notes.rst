@@ -384,9 +384,11 @@ and 57.54 deg on a scratch copy of the macro without it (schematic blocks around
 core), and iq at typical stayed at 34.63 uA (iq bench).
 
 The planted fault wires the discharge's gate to the buffered en instead of its inverse. The
-discharge then loads vout while the regulator runs and is off in power-down, and vout rises to
-108 to 143 mV while vin ramps with en low (pd bench on a scratch copy with the patch, three
-corners), which misses the own row pd_ramp.
+discharge then loads vout while the regulator runs and is off in power-down. The quiescent current
+at typical rises from 34.63 to 197.4 uA (iq bench on a scratch copy with the patch), which misses
+the row iq in one run, so that is the row the fault is judged on. The pd bench catches it as
+well, with vout rising to 107 to 155 mV while vin ramps with en low and still at 0.20 to 0.42 V
+51 us after en falls (pd bench on the same copy, three corners), but it runs at three corners.
 
 Quiet test load
 ---------------
@@ -461,9 +463,13 @@ loop, dropout, step, psrr and load at ss).
 
 In the CI run at f089f77 one run still needed ngspice's transient fallback, the loop bench at
 ss, -40 C with 0.1 mA and the gate selected on atest (msel 11), for its second AC sweep. signoff
-notes that a node may then be unsettled. Its phase margin, 63.80 deg, is the same as with vout or
-fb selected and with the mux open (63.76 to 63.80 deg in the same run), so we took the operating
-point as sound.
+notes that a node may then be unsettled, and it was. The second sweep started its operating point
+from the state that the first sweep left, and from there gmin and source stepping both failed.
+The fallback then stopped with the atest pin at 0.10 V and vout 1.8 mV high, where the DC solution
+has the pin at 0.46 V, because the pin's 20 pF charges through the mux's 2 MOhm and a weak
+transmission gate for far longer than the fallback runs (hand op runs of that deck). The deck now
+resets the circuit before the second sweep, so both sweeps solve from a fresh start, and both find
+the DC solution by source stepping. The phase margin there moved from 63.80 to 63.79 deg.
 
 Crossings with power-down
 -------------------------
@@ -488,3 +494,193 @@ misses, and none of them is a failure of a block that this change brought:
   (see Operating points with the quiet test load). The other selections at that crossing give
   60.1 deg or more, and the mux open 60.1 deg at 0.1 mA.
 
+
+Bench cost
+----------
+
+CI must finish in 150 core-minutes, because a CI machine may have two cores and a run that is still
+going after 120 minutes does not land. At 55d535c the ngspice runs of CI alone took about 330
+core-minutes on the machine of that run, and a signoff run of only the spec checks took 140
+core-minutes here (`signoff run --only spec` at 55d535c, five cores, other jobs beside it).
+
+Most of every macro transient went to the 5 MHz clock. Each edge of a pulse source is a pair of
+breakpoints. ngspice restarts at a tenth of the 1 ns ramp after each one and doubles its step back
+up, so a clock period costs about 46 time points with nothing else moving (selftest bench at tt, a
+20 ns largest step). The decks also took 2 to 10 ns steps between edges at reltol=1e-4, ran records
+up to 88 us long and saved every node. Each deck now takes the largest step and the tolerance that
+its figures need, records only the window that it measures, and saves only the vectors that its
+post script reads. The clock still runs wherever it ran, with its 1 ns edges.
+
+================ ============================================== ========== ==========
+bench            change                                         old (s)    new (s)
+================ ============================================== ========== ==========
+mux              six records of 7 to 38 us instead of eight of  367        97
+                 20 and 45 us, reltol=3e-3, 100 ns largest step
+pd               the run stops once vout is below 0.1 V after   157        47
+                 en falls, reltol=1e-3
+step             edges at 5 and 15 us, a 25 us record, 10 ns,   133        39
+                 reltol=1e-3
+powerup          a 30 us record, 50 ns, reltol=1e-3             105        30
+iq               a 15 us record, 50 ns, reltol=1e-3             70         21
+core             a 30 us record, 20 ns, reltol=1e-3             8.9        3.5
+tload            20 ns instead of 5 ns                          13.8       4.4
+cmp              5 ns instead of 1 ns                           26.2       18.5
+load             straight to source stepping                    5.8        1.8
+================ ============================================== ========== ==========
+
+The times are the CPU seconds of one run at typical on one core of this machine, signoff sim with
+its extraction for the first six rows and ngspice alone for tload and cmp. The load row gives one
+run with the extraction before, and the mean of its 123 runs after. The loop, dropout and psrr
+benches also go straight to source stepping (benches/lib/source_stepping.sp). In every run of those
+benches at 55d535c plain Newton and gmin stepping failed, and the operating point came from source
+stepping, or in the one loop run of Operating points with the quiet test load from the transient
+fallback. Going straight there takes 420 iterations instead of 2934 (load bench at tt) for the same
+solution, within 1.4 nV.
+
+The step bench now steps its load at 5 and 15 us, because vout held its level within 5 uV from 4 us
+after the operating point and from 9 us after the rising edge in the old 60 us record at all three
+corners. Its largest step is 10 ns, because the dip is deepest about 100 ns into the rising edge
+and 20 ns made it 0.4 mV deeper at tt. The mux bench reads its two selections of vout from 00 out
+of the stepped records, whose first 20 us are the same stimulus, and its options are cards, because
+each reset reads the netlist again and drops options set in .control. The pd bench stops at the
+first point below 0.1 V after en falls (ngspice's stop when). A part that discharges slowly runs on
+to 88 us, which still times a discharge of up to the row's 50 us, and the post script prints no
+t_off_us from a record in which vout never gets there. Its largest step stays at 10 ns, because at
+20 ns the overshoot at start at ff crossed the 30 mV settling band and moved t_start by 0.1 us.
+
+The planted power-down fault is now judged on the row iq (Power-down), one run at typical instead
+of the pd bench at three corners.
+
+Every row's worst figure, before (`signoff run --only spec` at 55d535c, whose worst figures are
+those that README gave from the CI run at f089f77) and after (the CI run at 6d68fe1). The
+transistor rows come from the extracted core with the other blocks as schematics, the model rows
+from the model, and the sequencer's from its logic simulation and routed flow:
+
+========================= ================= ======== ========
+row                       limit             before   after   
+========================= ================= ======== ========
+regulates_typ             max 30 mV         0.182    0.1805
+regulates                 max 30 mV         1.774    1.776
+vout_accuracy             max 30 mV         2.392    2.392
+vout_accuracy_mismatch    max 30 mV         7.843    7.843
+dropout                   max 120 mV        36.7     36.7
+dropout_stretch           max 80 mV         36.7     36.7
+phase_margin              min 50 deg        57.62    57.62
+undershoot                max 100 mV        40.12    40.27
+psrr_1khz                 min 40 dB         48.28    48.28
+psrr_1mhz_stretch         min 20 dB         5.122    5.122
+iq                        max 40 uA         34.63    34.63
+selftest_pass             min 1             1        1
+selftest_catches_high_ref max 0             0        0
+model_agreement           max 5 mV          0.001529 0.001529
+logic_bench               max 0             0        0
+logic_reset               max 0             0        0
+flow_setup_slack          min 0 ns          9.1769   9.1769
+flow_hold_slack           min 0 ns          0.10668  0.10668
+flow_route_violations     max 0             0        0
+selftest_catches_low_ref  max 0             0        0
+selftest_done_high_ref    min 1             1        1
+selftest_done_low_ref     min 1             1        1
+selftest_quiet            max 50 mV         10.33    10.33
+selftest_start_with_en    min 1             1        1
+selftest_en_drop_done     min 1             1        1
+selftest_en_drop_fails    max 0             0        0
+mux_phase_margin          min 50 deg        57.63    57.63
+mux_glitch                max 30 mV         9.584    9.609
+loop_zero_load            min 25 deg        29.11    29.11
+cmp_trip                  max 3 mV          0.5      0.5
+cmp_kickback              max 2 mV          0.1851   0.1842
+cmp_offset_lo             max 3 mV          1.7638   1.7638
+cmp_offset_hi             max 3 mV          1.0341   1.0341
+cmp_decision_time         max 20 ns         7.278    7.277
+tload_code1               min 0.1 mA        0.1176   0.1176
+tload_code15              max 2 mA          1.841    1.841
+tload_code15_ff_cold      max 2 mA          1.975    1.975
+tload_lsb_typ             0.119 to 0.131 mA 0.1212   0.1212
+tload_peak                max 2 mA          1.842    1.842
+model_phase_margin        min 50 deg        56.48    56.48
+model_dropout             max 120 mV        36.29    36.29
+pd_off_current            max 1 uA          0.03782  0.03761
+pd_off_current_hot        max 10 uA         2.05     2.05
+pd_ramp                   max 100 mV        37.46    37.46
+pd_start                  max 20 us         2.481    2.478
+pd_overshoot              max 100 mV        29.89    29.84
+pd_peak_current           max 5 mA          2.071    2.071
+pd_discharge              max 50 us         1.212    1.197
+========================= ================= ======== ========
+
+No verdict changed, and no figure moved by more than 0.29 % of its limit at any corner, condition
+or seed (the comparator's kickback at ss, 0.1573 to 0.1516 mV). The undershoot moved most among the
+rows' worst figures, 0.15 mV, from the step bench's tolerance and shorter record.
+
+The CI run at 6d68fe1 on a clean clone took 12 min 41 s on 8 cores and 90.4 core-minutes of CPU, as
+.ci/run prints them. The time of each bench's run folders in that run, with eight runs at once on
+the 8 cores, so close to each run's CPU time:
+
+======== ===== ======= ===========
+bench    runs  minutes longest run
+======== ===== ======= ===========
+selftest 9     60.3    7.5
+mux      3     5.1     1.8
+pd       6     5.1     0.9
+cmp      13    4.6     0.4
+load     123   3.7     0.1
+step     3     1.9     0.7
+powerup  3     1.7     0.6
+loop     33    1.6     0.1
+flow     1     1.1     1.1
+tload    12    1.0     0.1
+model    3     1.0     0.3
+iq       1     0.3     0.3
+psrr     6     0.2     0.0
+dropout  3     0.1     0.0
+logic    1     0.0     0.0
+======== ===== ======= ===========
+
+The four planted faults of signoff/phelio.toml took 43 s, the core's own configuration about 20 s,
+and the build and the tests of the measurement code the rest.
+
+Self-test run time
+------------------
+
+The self-test bench is the one deck whose step control is unchanged, at a 2 ns largest step with
+the configuration's tolerances (393 s of CPU for the good part at tt on one core of this machine).
+Its nine runs are still about 60 % of CI. The looser settings that we tried all lost the time step
+in some run. ngspice then reported "Timestep too small" with a step of about 1e-20 s, most often
+naming the atest pin's ESD diode, so signoff voided the run. These are hand runs and signoff sim
+runs of the selftest deck with the sequencer co-simulated, at the nine conditions of CI and at ss
+with vref - 60 mV, with en raised at start, with en dropped and with bcs passives. Some campaigns
+were stopped once runs had failed, so the last column counts the runs that finished.
+
+================================ ========== ===============================================
+largest step, trtol, reltol      CPU at tt  runs that failed, of those that finished
+================================ ========== ===============================================
+20 ns, 7, 1e-3                   120 s      ss good part and ss with vref + 60 mV, of 9
+20 ns, 7, 1e-3, abstol 1e-10                ss good part and ss with vref + 60 mV, of 6
+20 ns, 30, 1e-4                  145 s      ff good part, ss with vref + 60 mV and - 60 mV,
+                                            ss with en raised at start, ss with bcs
+                                            passives, of 9
+20 ns, 1, 1e-4                   330 s      tt with vref + 60 mV, ss with en raised at
+                                            start, of 3
+5 ns, 7, 1e-3                    141 s      ss with vref + 60 mV and - 60 mV, of 7
+2 ns, 7, 1e-3                               ss good part, ss with en raised at start, of 8
+20 ns, 7, 1e-3, chgtol 1e-16                ss with vref + 60 mV and - 60 mV, ss with en
+                                            raised at start, of 11
+================================ ========== ===============================================
+
+A failure needs the comparators clocked. With the sequencer replaced by sources, at ss with a 20 ns
+step and reltol=1e-3, the macro without its comparators ran through, and so did the comparators
+alone, while the comparators with the core failed. Every failure came within about 10 ns of a clock
+edge, during a decision or at the first short step after a long one. Each deck fails at the same
+time point every time it runs, so this is a numerical hazard of the macro under looser step
+control, not noise, and each change of the deck moved the failure to another edge. In those decks
+or the co-simulated ones the failure stayed without the atest pin's ESD pair, with separate supply,
+bias or fb for the comparators, with the NOR latch's floating stack nodes tied to vin through 1
+MOhm, with plain resistors for the preamplifier loads, with KLU, a larger pivot threshold, a larger
+gmin, itl4=40, abstol up to 1e-9, extra breakpoints before each clock edge, 3 ns clock edges or a
+clock without breakpoints. The core's schematic in place of its extraction and backward Euler
+(maxord=1) each ran through the one ss run they got, rshunt=1e15 through one of two at ss, and
+backward Euler took 240 s there and moved vout's movement by 0.33 mV. We did not find the cause.
+
+So each of the nine self-test runs takes 6.5 to 7.5 minutes on this machine, above the 4 minutes
+that we aim at for any one run, and the bench alone is 60 of CI's 90 core-minutes.

@@ -32,8 +32,8 @@ covers it.
        the pin still charged pulls the gate down and vout up to vin.
      - serious
      - vout, fb and gate each reach atest through series rhigh (200 kOhm, 10 MOhm and 2 MOhm)
-       and a transmission gate, so a pin at 0 V or 1.0 V moves vout by 9.5 mV at most (mux bench
-       in the CI run, schematic). msel is decoded break-before-make.
+       and a transmission gate, so a pin at 0 V or 1.0 V moves vout by 9.6 mV at most (mux bench
+       in the CI run at 6d68fe1, extracted core). msel is decoded break-before-make.
      - loop bench with msel at 01, 10 and 11 and the ESD pair plus 20 pF on atest, at 0.1 and
        2 mA (own rows mux_phase_margin). mux bench (own row mux_glitch).
    * - The self-test's first code of 0 leaves only the divider as load, where the loop has

@@ -53,7 +53,8 @@ up, not in between, and below 0.1 mA it is not held to the specification's 50 de
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/phelio.toml`, the CI run of
-`make test` on a clean clone at commit f089f77 (25 minutes on 8 cores), at the three corners tt,
+`make test` on a clean clone at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on
+8 cores), at the three corners tt,
 1.20 V, 27 C; ss, 1.14 V, -40 C; and ff, 1.32 V, 105 C. The core (EA, pass device, Miller
 capacitor and divider) is its extracted layout with wiring capacitance. The output capacitor,
 the test load, the comparators, the mux and the power-down block are schematics with estimated
@@ -69,7 +70,7 @@ own rows, beside the specification's.
 | output error, 40 mismatch seeds at each corner | 30 mV | 7.8 mV | ff, seed 23 |
 | dropout at 2 mA | 120 mV (stretch 80 mV) | 36.7 mV | ss |
 | phase margin, 0.1 to 2 mA | 50 deg | 57.6 deg | ff, 0.1 mA |
-| undershoot, 0.1 to 2 mA in 1 us | 100 mV | 40.1 mV | ff |
+| undershoot, 0.1 to 2 mA in 1 us | 100 mV | 40.3 mV | ff |
 | supply rejection at 1 kHz, 2 mA, vin 1.2 and 1.32 V | 40 dB | 48.3 dB | ff, 1.2 V |
 | supply rejection at 1 MHz (stretch) | 20 dB | 5.1 dB, missed | ff, 1.2 V |
 | quiescent current, test off | 40 uA | 34.6 uA | tt only |
@@ -82,7 +83,7 @@ own rows, beside the specification's.
 | phase margin with the test mux on and 20 pF on atest (own) | 50 deg | 57.6 deg | ff, 0.1 mA, fb |
 | phase margin with no external load (own) | 25 deg | 29.1 deg | tt |
 | vout movement while the mux selects (own) | 30 mV | 9.6 mV | ff |
-| comparator trip error, kickback on fb (own) | 3 mV, 2 mV | 0.5 mV, 0.19 mV | every corner, ff |
+| comparator trip error, kickback on fb (own) | 3 mV, 2 mV | 0.5 mV, 0.18 mV | every corner, ff |
 | comparator offset sigma, 10 seeds (own) | 3 mV | 1.8 mV | tt |
 | test load code 1 and code 15 (own) | 0.100 mA min, 2.000 mA max | 0.118 mA, 1.841 mA | ss, tt |
 | test load code 15 at ff, 1.32 V, -40 C (own) | 2.000 mA max | 1.975 mA | ff, -40 C |
@@ -91,9 +92,9 @@ own rows, beside the specification's.
 | current from vin with en low (own) | 1 uA (10 uA at ff) | 0.038 uA, 2.05 uA at ff | tt, ff |
 | vout while vin ramps with en low (own) | 100 mV | 37.5 mV | ff |
 | start, en rising to vout within 30 mV, 0.1 and 2 mA (own) | 20 us | 2.48 us | ss, 2 mA |
-| overshoot at start (own) | 100 mV | 29.9 mV | ff, 0.1 mA |
+| overshoot at start (own) | 100 mV | 29.8 mV | ff, 0.1 mA |
 | peak current from vin at start (own) | 5 mA | 2.07 mA | ff, 2 mA |
-| discharge, en falling to vout below 0.1 V, no load (own) | 50 us | 1.21 us | ss |
+| discharge, en falling to vout below 0.1 V, no load (own) | 50 us | 1.20 us | ss |
 | model output against the extracted core, 0.1 to 2 mA | 5 mV | 0.0015 mV | tt only |
 | model phase margin, worst of 0.1 and 2 mA (own) | 50 deg | 56.5 deg | ff |
 | model dropout at 2 mA (own) | 120 mV | 36.3 mV | ss |
@@ -106,12 +107,10 @@ The same run caught all four planted faults of the macro: the EA's inputs swappe
 and layout (regulates_typ, 1000 mV), the Miller capacitor's units drawn and netlisted a tenth of
 their width (the model's phase margin, -19.5 deg at ff), the sequencer judging flag_lo alone
 (8 failed checks), and the power-down block's discharge driven by en instead of its inverse
-(vout reaching 155 mV while vin ramps with en low, at ff). The core's own configuration
+(quiescent current at typical, 197 uA). The core's own configuration
 (`signoff run signoff/phelio_core.toml`) gives zero DRC errors in the kit's deck, an LVS match,
 the extracted core alone holding 1.000 V within 1.9 mV at 1 mA (ff), and catches its planted
-layout fault (the Kelvin via left out). Both configurations end in SIGNOFF PASS. The run took
-25 min 1 s on 8 cores, with `make crossings` running beside it at low priority for its whole
-length.
+layout fault (the Kelvin via left out). Both configurations end in SIGNOFF PASS.
 
 ## Power-down and the self-test
 
@@ -126,9 +125,9 @@ and en. The worst of the two loads at each corner, from the CI run above:
 | current from vin with en low (uA) | 0.038 | 0.011 | 2.05 | 1 (10 at ff) |
 | vout peak while vin ramps with en low (mV) | 36.7 | 34.1 | 37.5 | 100 |
 | start, en rising to vout within 30 mV (us) | 1.83 | 2.48 | 1.37 | 20 |
-| overshoot at start (mV) | 23.9 | 22.7 | 29.9 | 100 |
+| overshoot at start (mV) | 23.9 | 22.7 | 29.8 | 100 |
 | peak current from vin at start (mA) | 2.07 | 2.07 | 2.07 | 5 |
-| discharge, en falling to vout below 0.1 V (us) | 0.96 | 1.21 | 0.84 | 50 |
+| discharge, en falling to vout below 0.1 V (us) | 0.96 | 1.21 | 0.83 | 50 |
 
 The sequencer takes en through a two-flop synchroniser and holds off for 100 clocks (20 us) after
 en rises, and after a reset. A start seen while en is low or during the hold-off runs at the
@@ -148,8 +147,9 @@ schematics). Four rows are listed there as missed or not measured, and the desig
 with power-down) give the reason for each: the 1 uA power-down row applied at the hot crossings,
 whose own limit there is 10 uA, 24.8 deg of margin at zero load at ff, 1.32 V, -40 C against the own
 row's 25 deg (24.7 deg before power-down was added, loop bench on commit 28da574 with the
-extracted core), and a run of the loop bench with the gate
-selected that found no operating point at ss, -40 C with bcs passives.
+extracted core), and a run of the loop bench with the gate selected that found no operating
+point at ss, -40 C with bcs passives. That run now finds it, since the loop bench solves its
+second sweep from a fresh start, and gives 60.2 deg (signoff sim of that crossing).
 
 The Verilog-A model (model/phelio_ldo.va) takes every parameter from held-node simulations of the
 extracted core at the corner in hand, in the model bench (model/characterise.tcl), and is then run
@@ -212,6 +212,18 @@ core's GDS in build/gds (`make layout`) and the model's OSDI file in build/model
 spacing, on the drawn core, and ends by printing signoff/pending, the list of what is not met or
 not built yet. The sequencer's testbench and the routed flow run inside `signoff run` as the
 logic and flow benches (`make logic-bench`, `make flow-bench`).
+
+.ci/run prints its wall time and the CPU time of everything that it starts (user and system
+time), and `make sim` prints its wall time, the build included. CI's budget is 150 core-minutes,
+because a CI machine may have two cores and a CI run that has not finished after 120 minutes does
+not land. The CI run at 6d68fe1 took 12 min 41 s and 90.4 core-minutes on a machine with 8 cores,
+and `make sim` took 7 min 34 s on a clean clone on the same machine. CPU times differ between
+machines as well: the self-test run of a good part at typical takes 393 s of CPU here and took
+737 s on another machine at 55d535c. The nine self-test runs are 60 of the 90 core-minutes, 6.5
+to 7.5 minutes each here, because every larger step or looser tolerance that we tried there lost
+the time step in some run (design notes, Self-test run time). So a self-test run takes longer
+than the 4 minutes that we aim at for any one run, and `make sim` longer than 5 minutes. The
+design notes (Bench cost) give each bench's time in that run.
 
 ## Layout of the project
 
