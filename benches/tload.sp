@@ -46,7 +46,8 @@ set wr_singlescale
 set wr_vecnames
 
 * The switch gates move in 0.5 to 2 us and the inverters' edges are breakpoints, so a 20 ns
-* largest step gives the same currents and peaks as 5 ns (tload bench at tt).
+* largest step gives the same currents and peaks as 5 ns (tload bench, three corners and vout
+* levels).
 tran 5n 90u 0 20n
 let iload = -i(vload)
 let itail = -i(vtail)

@@ -467,7 +467,8 @@ notes that a node may then be unsettled, and it was. The second sweep started it
 from the state that the first sweep left, and from there gmin and source stepping both failed.
 The fallback then stopped with the atest pin at 0.10 V and vout 1.8 mV high, where the DC solution
 has the pin at 0.46 V, because the pin's 20 pF charges through the mux's 2 MOhm and a weak
-transmission gate for far longer than the fallback runs (hand op runs of that deck). The deck now
+transmission gate for far longer than the fallback runs (hand op runs of that deck, extracted
+core). The deck now
 resets the circuit before the second sweep, so both sweeps solve from a fresh start, and both find
 the DC solution by source stepping. The phase margin there moved from 63.80 to 63.79 deg.
 
@@ -503,13 +504,15 @@ going after 120 minutes does not land. At 55d535c the ngspice runs of CI alone t
 core-minutes on the machine of that run, and a signoff run of only the spec checks took 140
 core-minutes here (`signoff run --only spec` at 55d535c, five cores, other jobs beside it).
 
-Most of every macro transient went to the 5 MHz clock. Each edge of a pulse source is a pair of
-breakpoints. ngspice restarts at a tenth of the 1 ns ramp after each one and doubles its step back
-up, so a clock period costs about 46 time points with nothing else moving (selftest bench at tt, a
-20 ns largest step). The decks also took 2 to 10 ns steps between edges at reltol=1e-4, ran records
-up to 88 us long and saved every node. Each deck now takes the largest step and the tolerance that
-its figures need, records only the window that it measures, and saves only the vectors that its
-post script reads. The clock still runs wherever it ran, with its 1 ns edges.
+Every run named in this section simulates the extracted core with the other blocks as schematics,
+as the benches do. Most of every macro transient went to the 5 MHz clock. Each edge of a pulse
+source is a pair of breakpoints. ngspice restarts at a tenth of the 1 ns ramp after each one and
+doubles its step back up, so a clock period costs about 46 time points with nothing else moving
+(selftest bench at tt, a 20 ns largest step). The decks also took 2 to 10 ns steps between edges at
+reltol=1e-4, ran records up to 88 us long and saved every node. Each deck now takes the largest
+step and the tolerance that its figures need, records only the window that it measures, and saves
+only the vectors that its post script reads. The clock still runs wherever it ran, with its 1 ns
+edges.
 
 ================ ============================================== ========== ==========
 bench            change                                         old (s)    new (s)
@@ -648,9 +651,10 @@ the configuration's tolerances (393 s of CPU for the good part at tt on one core
 Its nine runs are still about 60 % of CI. The looser settings that we tried all lost the time step
 in some run. ngspice then reported "Timestep too small" with a step of about 1e-20 s, most often
 naming the atest pin's ESD diode, so signoff voided the run. These are hand runs and signoff sim
-runs of the selftest deck with the sequencer co-simulated, at the nine conditions of CI and at ss
-with vref - 60 mV, with en raised at start, with en dropped and with bcs passives. Some campaigns
-were stopped once runs had failed, so the last column counts the runs that finished.
+runs of the selftest deck with the sequencer co-simulated and the extracted core, at the nine
+conditions of CI and at ss with vref - 60 mV, with en raised at start, with en dropped and with bcs
+passives. Some campaigns were stopped once runs had failed, so the last column counts the runs that
+finished.
 
 ================================ ========== ===============================================
 largest step, trtol, reltol      CPU at tt  runs that failed, of those that finished

@@ -149,7 +149,8 @@ whose own limit there is 10 uA, 24.8 deg of margin at zero load at ff, 1.32 V, -
 row's 25 deg (24.7 deg before power-down was added, loop bench on commit 28da574 with the
 extracted core), and a run of the loop bench with the gate selected that found no operating
 point at ss, -40 C with bcs passives. That run now finds it, since the loop bench solves its
-second sweep from a fresh start, and gives 60.2 deg (signoff sim of that crossing).
+second sweep from a fresh start, and gives 60.2 deg (signoff sim of that crossing, extracted
+core).
 
 The Verilog-A model (model/phelio_ldo.va) takes every parameter from held-node simulations of the
 extracted core at the corner in hand, in the model bench (model/characterise.tcl), and is then run
@@ -218,8 +219,8 @@ time), and `make sim` prints its wall time, the build included. CI's budget is 1
 because a CI machine may have two cores and a CI run that has not finished after 120 minutes does
 not land. The CI run at 6d68fe1 took 12 min 41 s and 90.4 core-minutes on a machine with 8 cores,
 and `make sim` took 7 min 34 s on a clean clone on the same machine. CPU times differ between
-machines as well: the self-test run of a good part at typical takes 393 s of CPU here and took
-737 s on another machine at 55d535c. The nine self-test runs are 60 of the 90 core-minutes, 6.5
+machines as well: the self-test run of a good part at typical takes 393 s of CPU here (signoff sim
+on one core at 55d535c) and took 737 s on another machine at the same commit. The nine self-test runs are 60 of the 90 core-minutes, 6.5
 to 7.5 minutes each here, because every larger step or looser tolerance that we tried there lost
 the time step in some run (design notes, Self-test run time). So a self-test run takes longer
 than the 4 minutes that we aim at for any one run, and `make sim` longer than 5 minutes. The
