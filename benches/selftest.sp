@@ -54,10 +54,11 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(en) v(start_src) v(test_en) v(done) v(pass) v(xdut.fb) v(vout)
 
-* The step stays at 2 ns with the configuration's tolerances. Every larger step or looser
-* tolerance that we tried lost the time step in some run once the comparators were clocked
-* (design notes, Self-test run time).
-tran 2n $&tstop
+* XSPICE forces trtol=1, and 7 is ngspice's own default. Only the truncation error is loosened
+* here, with a 10 ns largest step. A looser reltol or a 20 ns step lost the time step in some run
+* once the comparators were clocked (design notes, Self-test run time).
+set xtrtol=7
+tran 2n $&tstop 0 10n
 let supply = v(vin)
 let power = v(en)
 let begin = v(start_src)
