@@ -139,7 +139,7 @@ name.
 
 .. electrical table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures from the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on 8 cores).
+Figures from the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -355,17 +355,17 @@ Figures from the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 cor
      - extracted
    * - 
      - highest over the judged clocks
-     - 800.4
-     - 800.4
+     - 800.5
+     - 800.5
      - 802.2
      - 
      - mV
      - extracted
    * - vout movement, self-test
      - good part, from start to 5 us after done
-     - 8.496
-     - 10.33
-     - 10.33
+     - 8.498
+     - 10.34
+     - 10.34
      - 50 max (own row)
      - mV
      - extracted
@@ -440,7 +440,7 @@ microsecond with no load (power-down table below).
 
 .. power-down table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the power-down bench in the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on 8 cores), at 0.1 and 2 mA, the worst of the two.
+Figures of the power-down bench in the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on 8 cores), at 0.1 and 2 mA, the worst of the two.
 The core is its extracted layout, the other blocks are schematics.
 
 .. list-table::
@@ -622,7 +622,7 @@ and the Miller zero come out of the model's node equations.
 
 .. model table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the model bench in the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on 8 cores). They come from the model, with its
+Figures of the model bench in the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on 8 cores). They come from the model, with its
 parameters taken from the extracted core at each corner.
 
 .. list-table::
@@ -678,7 +678,7 @@ the flow's own final report.
 
 .. sequencer table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the logic and flow benches in the CI run of make test at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on 8 cores). The first two come from the
+Figures of the logic and flow benches in the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on 8 cores). The first two come from the
 RTL in Icarus, the others from the routed layout in OpenROAD.
 
 .. list-table::

@@ -529,11 +529,15 @@ core             a 30 us record, 20 ns, reltol=1e-3             8.9        3.5
 tload            20 ns instead of 5 ns                          13.8       4.4
 cmp              5 ns instead of 1 ns                           26.2       18.5
 load             straight to source stepping                    5.8        1.8
+selftest         trtol=7 instead of the 1 that XSPICE sets,     411        233
+                 10 ns largest step
 ================ ============================================== ========== ==========
 
 The times are the CPU seconds of one run at typical on one core of this machine, signoff sim with
 its extraction for the first six rows and ngspice alone for tload and cmp. The load row gives one
-run with the extraction before, and the mean of its 123 runs after. The loop, dropout and psrr
+run with the extraction before, and the mean of its 123 runs after. The selftest row is ngspice
+alone on the deck as signoff writes it, with eight runs at once on the 8 cores (Self-test run
+time). The loop, dropout and psrr
 benches also go straight to source stepping (benches/lib/source_stepping.sp). In every run of those
 benches at 55d535c plain Newton and gmin stepping failed, and the operating point came from source
 stepping, or in the one loop run of Operating points with the quiet test load from the transient
@@ -555,7 +559,7 @@ The planted power-down fault is now judged on the row iq (Power-down), one run a
 of the pd bench at three corners.
 
 Every row's worst figure, before (`signoff run --only spec` at 55d535c, whose worst figures are
-those that README gave from the CI run at f089f77) and after (the CI run at 6d68fe1). The
+those that README gave from the CI run at f089f77) and after (the CI run at f54d8d0). The
 transistor rows come from the extracted core with the other blocks as schematics, the model rows
 from the model, and the sequencer's from its logic simulation and routed flow:
 
@@ -584,7 +588,7 @@ flow_route_violations     max 0             0        0
 selftest_catches_low_ref  max 0             0        0
 selftest_done_high_ref    min 1             1        1
 selftest_done_low_ref     min 1             1        1
-selftest_quiet            max 50 mV         10.33    10.33
+selftest_quiet            max 50 mV         10.33    10.34
 selftest_start_with_en    min 1             1        1
 selftest_en_drop_done     min 1             1        1
 selftest_en_drop_fails    max 0             0        0
@@ -614,28 +618,32 @@ pd_discharge              max 50 us         1.212    1.197
 
 No verdict changed, and no figure moved by more than 0.29 % of its limit at any corner, condition
 or seed (the comparator's kickback at ss, 0.1573 to 0.1516 mV). The undershoot moved most among the
-rows' worst figures, 0.15 mV, from the step bench's tolerance and shorter record.
+rows' worst figures, 0.15 mV, from the step bench's tolerance and shorter record. The self-test
+took its present step control after the CI run at 6d68fe1, and the datasheet's tables from that
+run and from the one at f54d8d0 differ only in the self-test's figures. vout's movement went from
+10.33 to 10.34 mV at tt and from 8.496 to 8.498 mV at ss, and fb's highest point over the judged
+clocks from 800.4 to 800.5 mV at tt.
 
-The CI run at 6d68fe1 on a clean clone took 12 min 41 s on 8 cores and 90.4 core-minutes of CPU, as
+The CI run at f54d8d0 on a clean clone took 8 min 34 s on 8 cores and 60.4 core-minutes of CPU, as
 .ci/run prints them. The time of each bench's run folders in that run, with eight runs at once on
 the 8 cores, so close to each run's CPU time:
 
 ======== ===== ======= ===========
 bench    runs  minutes longest run
 ======== ===== ======= ===========
-selftest 9     60.3    7.5
-mux      3     5.1     1.8
-pd       6     5.1     0.9
+selftest 9     31.7    3.9
+pd       6     5.2     0.9
+mux      3     4.9     1.7
 cmp      13    4.6     0.4
-load     123   3.7     0.1
-step     3     1.9     0.7
-powerup  3     1.7     0.6
-loop     33    1.6     0.1
+load     123   3.1     0.0
+step     3     1.8     0.6
+loop     33    1.5     0.1
+powerup  3     1.4     0.5
 flow     1     1.1     1.1
 tload    12    1.0     0.1
 model    3     1.0     0.3
 iq       1     0.3     0.3
-psrr     6     0.2     0.0
+psrr     6     0.1     0.0
 dropout  3     0.1     0.0
 logic    1     0.0     0.0
 ======== ===== ======= ===========
@@ -646,31 +654,49 @@ and the build and the tests of the measurement code the rest.
 Self-test run time
 ------------------
 
-The self-test bench is the one deck whose step control is unchanged, at a 2 ns largest step with
-the configuration's tolerances (393 s of CPU for the good part at tt on one core of this machine).
-Its nine runs are still about 60 % of CI. The looser settings that we tried all lost the time step
-in some run. ngspice then reported "Timestep too small" with a step of about 1e-20 s, most often
-naming the atest pin's ESD diode, so signoff voided the run. These are hand runs and signoff sim
-runs of the selftest deck with the sequencer co-simulated and the extracted core, at the nine
-conditions of CI and at ss with vref - 60 mV, with en raised at start, with en dropped and with bcs
-passives. Some campaigns were stopped once runs had failed, so the last column counts the runs that
-finished.
+The self-test bench takes a 10 ns largest step with the configuration's reltol=1e-4 and trtol=7.
+XSPICE sets trtol=1 whenever a code model is in the deck, and 7 is ngspice's own default, so only
+the truncation error is loosened. A good part at tt takes 233 s of CPU and 32,800 time points
+against 411 s and 74,600 with the 2 ns step and trtol=1 it had before, both with eight runs at once
+on the 8 cores. The nine runs took 31.7 core-minutes in the CI run at f54d8d0, the longest 3.9
+minutes, against 60.3 and 7.5 at 6d68fe1.
 
-================================ ========== ===============================================
-largest step, trtol, reltol      CPU at tt  runs that failed, of those that finished
-================================ ========== ===============================================
-20 ns, 7, 1e-3                   120 s      ss good part and ss with vref + 60 mV, of 9
-20 ns, 7, 1e-3, abstol 1e-10                ss good part and ss with vref + 60 mV, of 6
-20 ns, 30, 1e-4                  145 s      ff good part, ss with vref + 60 mV and - 60 mV,
-                                            ss with en raised at start, ss with bcs
-                                            passives, of 9
-20 ns, 1, 1e-4                   330 s      tt with vref + 60 mV, ss with en raised at
-                                            start, of 3
-5 ns, 7, 1e-3                    141 s      ss with vref + 60 mV and - 60 mV, of 7
-2 ns, 7, 1e-3                               ss good part, ss with en raised at start, of 8
-20 ns, 7, 1e-3, chgtol 1e-16                ss with vref + 60 mV and - 60 mV, ss with en
-                                            raised at start, of 11
-================================ ========== ===============================================
+The settings that loosened reltol, or took a 20 ns step, lost the time step in some run. ngspice
+then reported "Timestep too small" with a step of about 1e-20 s, most often naming the atest pin's
+ESD diode, so signoff voided the run. The table gives every setting that we ran, as hand runs and
+signoff sim runs of the selftest deck with the sequencer co-simulated and the extracted core. The
+conditions are the nine of CI and, at ss, vref - 60 mV, en raised at start, en dropped and bcs
+passives, and ff with vref - 60 mV. Some campaigns were stopped once runs had failed, so the last
+column counts the runs that finished. The CPU times at tt were taken with other runs beside them,
+so they compare only within a campaign.
+
+=============================== ========== ===============================================
+largest step, trtol, reltol     CPU at tt  runs that failed, of those that finished
+=============================== ========== ===============================================
+20 ns, 7, 1e-3                  120 s      ss good part and ss with vref + 60 mV, of 9
+20 ns, 7, 1e-3, abstol 1e-10               ss good part and ss with vref + 60 mV, of 6
+20 ns, 30, 1e-4                 145 s      ff good part, ss with vref + 60 mV and - 60 mV,
+                                           ss with en raised at start, ss with bcs
+                                           passives, of 9
+20 ns, 1, 1e-4                  330 s      tt with vref + 60 mV, ss with en raised at
+                                           start, of 3
+5 ns, 7, 1e-3                   141 s      ss with vref + 60 mV and - 60 mV, of 7
+2 ns, 7, 1e-3                              ss good part, ss with en raised at start, of 8
+20 ns, 7, 1e-3, chgtol 1e-16               ss with vref + 60 mV and - 60 mV, ss with en
+                                           raised at start, of 11
+20 ns, 7, 1e-3, maxord=1        224 s      none, of 3 (tt, ss and ff good part)
+2 ns, 7, 1e-4                   291 s      none, of 8
+5 ns, 7, 1e-4                   263 s      none, of 12
+10 ns, 7, 1e-4                  233 s      none, of 14
+=============================== ========== ===============================================
+
+The 5 ns and 10 ns rows went through the nine conditions of CI. The 5 ns row also went through ss
+with vref - 60 mV, en raised at start and bcs passives, and the 10 ns row through those, ss with en
+dropped and ff with vref - 60 mV. pass and done came out as in CI in every one of those runs, and
+in the good-part runs at the three corners vout's movement and fb's range over the judged clocks
+stayed within 0.1 mV of the CI run at 6d68fe1. Backward Euler (maxord=1) ran
+through its three runs, but put vout's movement 0.53 mV low at tt (9.81 against 10.33 mV), more
+than 1 % of the row's 50 mV, so we did not take it.
 
 A failure needs the comparators clocked. With the sequencer replaced by sources, at ss with a 20 ns
 step and reltol=1e-3, the macro without its comparators ran through, and so did the comparators
@@ -682,9 +708,10 @@ or the co-simulated ones the failure stayed without the atest pin's ESD pair, wi
 bias or fb for the comparators, with the NOR latch's floating stack nodes tied to vin through 1
 MOhm, with plain resistors for the preamplifier loads, with KLU, a larger pivot threshold, a larger
 gmin, itl4=40, abstol up to 1e-9, extra breakpoints before each clock edge, 3 ns clock edges or a
-clock without breakpoints. The core's schematic in place of its extraction and backward Euler
-(maxord=1) each ran through the one ss run they got, rshunt=1e15 through one of two at ss, and
-backward Euler took 240 s there and moved vout's movement by 0.33 mV. We did not find the cause.
+clock without breakpoints. We did not find the cause. reltol also sets Newton's convergence test,
+while trtol sets only the truncation error, which fits the table but proves nothing.
 
-So each of the nine self-test runs takes 6.5 to 7.5 minutes on this machine, above the 4 minutes
-that we aim at for any one run, and the bench alone is 60 of CI's 90 core-minutes.
+Device evaluation is about 90 % of a self-test run's CPU (203 of 233 s in the run at tt, from
+ngspice's rusage). The extracted core holds every finger as its own device, 123 transistors
+against 23 instances in its schematic, and the macro about 340 in all, so each Newton iteration
+costs about 1.5 ms of CPU whatever the step control.

@@ -53,7 +53,7 @@ up, not in between, and below 0.1 mA it is not held to the specification's 50 de
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/phelio.toml`, the CI run of
-`make test` on a clean clone at commit 6d68fe1 (12 min 41 s and 90.4 core-minutes of CPU on
+`make test` on a clean clone at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on
 8 cores), at the three corners tt,
 1.20 V, 27 C; ss, 1.14 V, -40 C; and ff, 1.32 V, 105 C. The core (EA, pass device, Miller
 capacitor and divider) is its extracted layout with wiring capacitance. The output capacitor,
@@ -217,13 +217,11 @@ logic and flow benches (`make logic-bench`, `make flow-bench`).
 .ci/run prints its wall time and the CPU time of everything that it starts (user and system
 time), and `make sim` prints its wall time, the build included. CI's budget is 150 core-minutes,
 because a CI machine may have two cores and a CI run that has not finished after 120 minutes does
-not land. The CI run at 6d68fe1 took 12 min 41 s and 90.4 core-minutes on a machine with 8 cores,
-and `make sim` took 7 min 34 s on a clean clone on the same machine. CPU times differ between
-machines as well: the self-test run of a good part at typical takes 393 s of CPU here (signoff sim
-on one core at 55d535c) and took 737 s on another machine at the same commit. The nine self-test runs are 60 of the 90 core-minutes, 6.5
-to 7.5 minutes each here, because every larger step or looser tolerance that we tried there lost
-the time step in some run (design notes, Self-test run time). So a self-test run takes longer
-than the 4 minutes that we aim at for any one run, and `make sim` longer than 5 minutes. The
+not land. The CI run at f54d8d0 took 8 min 34 s and 60.4 core-minutes on a machine with 8 cores,
+and `make sim` took 4 min 6 s on a clean clone on the same machine. CPU times differ between
+machines as well: the self-test run of a good part at typical took 393 s of CPU here (signoff sim
+on one core at 55d535c) and 737 s on another machine at the same commit. The nine self-test runs
+are 32 of the 60 core-minutes, 2.0 to 3.9 minutes each here, the longest of any bench. The
 design notes (Bench cost) give each bench's time in that run.
 
 ## Layout of the project
