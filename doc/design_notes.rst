@@ -659,7 +659,8 @@ XSPICE sets trtol=1 whenever a code model is in the deck, and 7 is ngspice's own
 the truncation error is loosened. A good part at tt takes 233 s of CPU and 32,800 time points
 against 411 s and 74,600 with the 2 ns step and trtol=1 it had before, both with eight runs at once
 on the 8 cores. The nine runs took 31.7 core-minutes in the CI run at f54d8d0, the longest 3.9
-minutes, against 60.3 and 7.5 at 6d68fe1.
+minutes, against 60.3 and 7.5 at 6d68fe1. In the next CI run, at 94a1c29 with the same deck and
+the same figures, they took 32.3 core-minutes and the longest 4.1 minutes (the good part at ss).
 
 The settings that loosened reltol, or took a 20 ns step, lost the time step in some run. ngspice
 then reported "Timestep too small" with a step of about 1e-20 s, most often naming the atest pin's

@@ -222,7 +222,9 @@ and `make sim` took 4 min 6 s on a clean clone on the same machine. CPU times di
 machines as well: the self-test run of a good part at typical took 393 s of CPU here (signoff sim
 on one core at 55d535c) and 737 s on another machine at the same commit. The nine self-test runs
 are 32 of the 60 core-minutes, 2.0 to 3.9 minutes each here, the longest of any bench. The
-design notes (Bench cost) give each bench's time in that run.
+design notes (Bench cost) give each bench's time in that run. The good part at ss, the longest run,
+took 3.9 to 4.1 minutes over the two CI runs at f54d8d0 and 94a1c29, at the 4 minutes that we aim
+at for any one run.
 
 ## Layout of the project
 
