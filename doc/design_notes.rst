@@ -657,10 +657,11 @@ Self-test run time
 The self-test bench takes a 10 ns largest step with the configuration's reltol=1e-4 and trtol=7.
 XSPICE sets trtol=1 whenever a code model is in the deck, and 7 is ngspice's own default, so only
 the truncation error is loosened. A good part at tt takes 233 s of CPU and 32,800 time points
-against 411 s and 74,600 with the 2 ns step and trtol=1 it had before, both with eight runs at once
-on the 8 cores. The nine runs took 31.7 core-minutes in the CI run at f54d8d0, the longest 3.9
-minutes, against 60.3 and 7.5 at 6d68fe1. In the next CI run, at 94a1c29 with the same deck and
-the same figures, they took 32.3 core-minutes and the longest 4.1 minutes (the good part at ss).
+against 411 s and 74,600 with the 2 ns step and trtol=1 it had before (hand runs of the deck as
+signoff writes it, extracted core, both with eight runs at once on the 8 cores). The nine runs took
+31.7 core-minutes in the CI run at f54d8d0, the longest 3.9 minutes, against 60.3 and 7.5 at
+6d68fe1. In the next CI run, at 94a1c29 with the same deck and the same figures, they took 32.3
+core-minutes and the longest 4.1 minutes (the good part at ss).
 
 The settings that loosened reltol, or took a 20 ns step, lost the time step in some run. ngspice
 then reported "Timestep too small" with a step of about 1e-20 s, most often naming the atest pin's
@@ -695,24 +696,26 @@ The 5 ns and 10 ns rows went through the nine conditions of CI. The 5 ns row als
 with vref - 60 mV, en raised at start and bcs passives, and the 10 ns row through those, ss with en
 dropped and ff with vref - 60 mV. pass and done came out as in CI in every one of those runs, and
 in the good-part runs at the three corners vout's movement and fb's range over the judged clocks
-stayed within 0.1 mV of the CI run at 6d68fe1. Backward Euler (maxord=1) ran
-through its three runs, but put vout's movement 0.53 mV low at tt (9.81 against 10.33 mV), more
-than 1 % of the row's 50 mV, so we did not take it.
+stayed within 0.1 mV of the CI run at 6d68fe1. Backward Euler (maxord=1) ran through its three
+runs, but put vout's movement 0.53 mV low at tt (9.81 against 10.33 mV), more than 1 % of the
+row's 50 mV, so we did not take it.
 
 A failure needs the comparators clocked. With the sequencer replaced by sources, at ss with a 20 ns
 step and reltol=1e-3, the macro without its comparators ran through, and so did the comparators
 alone, while the comparators with the core failed. Every failure came within about 10 ns of a clock
 edge, during a decision or at the first short step after a long one. Each deck fails at the same
-time point every time it runs, so this is a numerical hazard of the macro under looser step
-control, not noise, and each change of the deck moved the failure to another edge. In those decks
-or the co-simulated ones the failure stayed without the atest pin's ESD pair, with separate supply,
-bias or fb for the comparators, with the NOR latch's floating stack nodes tied to vin through 1
-MOhm, with plain resistors for the preamplifier loads, with KLU, a larger pivot threshold, a larger
-gmin, itl4=40, abstol up to 1e-9, extra breakpoints before each clock edge, 3 ns clock edges or a
-clock without breakpoints. We did not find the cause. reltol also sets Newton's convergence test,
-while trtol sets only the truncation error, which fits the table but proves nothing.
+time point every time it runs, so this is a numerical hazard of the macro under looser step control,
+not noise, and each change of the deck moved the failure to another edge. In those decks or the
+co-simulated ones the failure stayed without the atest pin's ESD pair, with separate supply, bias or
+fb for the comparators, with the NOR latch's floating stack nodes tied to vin through 1 MOhm, with
+plain resistors for the preamplifier loads, with KLU, a larger pivot threshold, a larger gmin,
+itl4=40, abstol up to 1e-9, extra breakpoints before each clock edge, 3 ns clock edges or a clock
+without breakpoints. The core's schematic in place of its extraction ran through the one ss run it
+got, and rshunt=1e15 through one of two at ss. We did not find the cause. reltol also sets Newton's
+convergence test, while trtol sets only the truncation error, which fits the table but proves
+nothing.
 
-Device evaluation is about 90 % of a self-test run's CPU (203 of 233 s in the run at tt, from
-ngspice's rusage). The extracted core holds every finger as its own device, 123 transistors
-against 23 instances in its schematic, and the macro about 340 in all, so each Newton iteration
-costs about 1.5 ms of CPU whatever the step control.
+Device evaluation is about 90 % of a self-test run's CPU (203 of 233 s in the hand run at tt with
+the 10 ns step, from ngspice's rusage). The extracted core holds every finger as its own device, 123
+transistors against 23 instances in its schematic, and the macro about 340 in all, so each Newton
+iteration costs about 1.5 ms of CPU whatever the step control.

@@ -221,10 +221,9 @@ not land. The CI run at f54d8d0 took 8 min 34 s and 60.4 core-minutes on a machi
 and `make sim` took 4 min 6 s on a clean clone on the same machine. CPU times differ between
 machines as well: the self-test run of a good part at typical took 393 s of CPU here (signoff sim
 on one core at 55d535c) and 737 s on another machine at the same commit. The nine self-test runs
-are 32 of the 60 core-minutes, 2.0 to 3.9 minutes each here, the longest of any bench. The
-design notes (Bench cost) give each bench's time in that run. The good part at ss, the longest run,
-took 3.9 to 4.1 minutes over the two CI runs at f54d8d0 and 94a1c29, at the 4 minutes that we aim
-at for any one run.
+are 32 of the 60 core-minutes, 2.0 to 3.9 minutes each here. The longest, the good part at ss,
+took 4.1 minutes in the next CI run (94a1c29, same deck), so it sits at the 4 minutes that we aim
+at for any one run. The design notes (Bench cost) give each bench's time in the run at f54d8d0.
 
 ## Layout of the project
 
