@@ -1,4 +1,4 @@
-# phelio_core: EA, pass device, Miller capacitor and divider placed and wired
+# phelio_core: EA, pass device, Miller capacitor, divider and current limit placed and wired
 
 # drawing helpers for every block, in um
 proc rect {layer x1 y1 x2 y2} {
@@ -13,7 +13,7 @@ proc pin {name x1 y1 x2 y2} {
 }
 
 set here [file dirname [file normalize [info script]]]
-foreach block {phelio_ea phelio_pass phelio_cm phelio_div} {
+foreach block {phelio_ea phelio_pass phelio_cm phelio_div phelio_ilim} {
     source [file join $here $block.tcl]
 }
 
@@ -39,20 +39,25 @@ set ea_width [lindex [draw_phelio_ea] 0]
 set div_width [lindex [draw_phelio_div] 2]
 draw_phelio_pass
 draw_phelio_cm
+draw_phelio_ilim
 
 load phelio_core
 box values 0 0 0 0
 
 # floorplan: divider at the left, EA beside it, Miller capacitor at the right, pass device above
-# the EA's right half with its vout strap facing down
+# the EA's right half with its vout strap facing down, current limit against the pass device's
+# right end and over the capacitor
 set ea_x 45
 set pass_x 100
 set pass_y 70
 set cm_x 130
+set ilim_x [expr {$pass_x + 23.8}]
+set ilim_y $pass_y
 core_place phelio_div 0 0
 core_place phelio_ea $ea_x 0
 core_place phelio_pass $pass_x $pass_y
 core_place phelio_cm $cm_x 0
+core_place phelio_ilim $ilim_x $ilim_y
 
 # vss: the EA's and the divider's bottom rails
 rect metal3 $div_width 0 $ea_x 1.5
@@ -94,6 +99,25 @@ rect metal3 98.5 73 [expr {$pass_x + 0.6}] 74.6
 # ibias: from the EA's right edge down past the capacitor's corner to the bottom
 rect metal3 $out_x 21.2 124.4 22
 rect metal3 123.6 -6 124.4 22
+
+# current limit, vss: the EA's bottom rail out and up on metal2 beside the EA
+rect metal2 $out_x 0.2 125 1.4
+rect metal2 124.6 0.2 125 70.5
+
+# current limit, ibias: up on metal2 right of the vss riser, then along the capacitor's top
+# edge to the limit's bias devices
+rect metal3 124.4 21.2 126.2 22
+rect via2 125.8 21.2 126.2 22
+rect metal2 125.8 21.2 126.2 67.8
+rect metal2 125.8 67.4 152.95 67.8
+rect via2 152.65 67.4 152.95 67.8
+rect metal3 152.65 67.4 152.95 70.6
+
+# The sense finger's gate is the pass device's upper gate row carried on to it, and the servo's
+# vout is taken off the right end of the pass device's vout strap, not from the bus. The limit's
+# vin plate abuts the pass device's vin strap and the bus above it.
+rect metal2 123.11 76.365 124.925 76.655
+rect metal3 124.4 71 126.55 71.6
 
 # Bus resistance between the pass device's straps and the pins, worst-case Metal3 sheet
 # resistance of the SG13G2 Process Specification (Rev. 1.2, section 2.13). vout runs from the
