@@ -81,4 +81,29 @@ test time-mean-empty {an empty window fails} -body {
     measure::time_mean {0 1} {1 1} 0.5 0.5
 } -returnCodes error -match glob -result {empty window*}
 
+test settle-from-below {the time is where y rises into the band for good} -body {
+    measure::settle {0 1 2 3} {0.9 0.95 1.0 1.0} 1.0 0.03
+} -result 1.4
+
+test settle-from-above {the time is where y comes down into the band for good} -body {
+    measure::settle {0 1 2 3} {1.1 1.05 1.0 1.0} 1.0 0.03
+} -result 1.4
+
+test settle-leaves-again {an excursion after the first entry moves the time later} -body {
+    measure::settle {0 1 2 3 4 5} {0.9 1.0 1.0 1.05 1.0 1.0} 1.0 0.03
+} -result 3.4
+
+test settle-after {samples before after do not count} -body {
+    list [measure::settle {0 1 2 3 4 5} {0.9 1.0 1.0 0.5 1.0 1.0} 1.0 0.03 0] \
+        [measure::settle {0 1 2 3 4 5} {0.9 1.0 1.0 0.5 1.0 1.0} 1.0 0.03 3.5]
+} -result {3.94 4}
+
+test settle-ends-outside {a record that ends outside the band fails} -body {
+    measure::settle {0 1 2} {1.0 1.0 1.1} 1.0 0.03
+} -returnCodes error -result {the record ends more than 0.03 away from 1.0}
+
+test settle-none-after {no samples after the start fails} -body {
+    measure::settle {0 1 2} {1.0 1.0 1.0} 1.0 0.03 2.5
+} -returnCodes error -result {no samples after 2.5}
+
 cleanupTests

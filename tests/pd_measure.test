@@ -75,22 +75,6 @@ overshoot_mv = 50
 i_peak_ma = 3
 t_off_us = 1.199}}
 
-test settle-from-above {the time is where vout comes down into the band for good} -body {
-    pd::settle {0 1 2 3} {1.1 1.05 1.0 1.0} 1.0 0.03
-} -result 1.4
-
-test settle-from-below {the time is where vout rises into the band for good} -body {
-    pd::settle {0 1 2 3} {0.9 0.95 1.0 1.0} 1.0 0.03
-} -result 1.4
-
-test settle-leaves-again {an excursion after the first entry moves the time later} -body {
-    pd::settle {0 1 2 3 4 5} {0.9 1.0 1.0 1.05 1.0 1.0} 1.0 0.03
-} -result 3.4
-
-test settle-ends-outside {a record that ends outside the band has no settling time} -body {
-    pd::settle {0 1 2} {1.0 1.0 1.1} 1.0 0.03
-} -result {}
-
 test peak-current-later {the larger of two current peaks counts when it comes second} -body {
     dict get [figures_with {{1.75e-05 1 3.5e-3}}] peak
 } -result 3.5e-3

@@ -197,3 +197,39 @@ proc measure::run_dir {} {
     }
     return $::env(SIGNOFF_DIR)
 }
+
+# First x, from after on, at which y is back within band of target and stays
+# there to the end of the record, interpolated at the edge of the band. With
+# y never outside the band it is the first sample from after on. A record
+# that ends outside the band has no such x.
+proc measure::settle {xs ys target band {after -1e99}} {
+    set first -1
+    set last_out -1
+    set index 0
+    foreach x $xs y $ys {
+        if {$x >= $after} {
+            if {$first < 0} {
+                set first $index
+            }
+            if {abs($y - $target) > $band} {
+                set last_out $index
+            }
+        }
+        incr index
+    }
+    if {$first < 0} {
+        error "no samples after $after"
+    }
+    if {$last_out < 0} {
+        return [lindex $xs $first]
+    }
+    if {$last_out == [llength $ys] - 1} {
+        error "the record ends more than $band away from $target"
+    }
+    set xa [lindex $xs $last_out]
+    set xb [lindex $xs [expr {$last_out + 1}]]
+    set ya [lindex $ys $last_out]
+    set yb [lindex $ys [expr {$last_out + 1}]]
+    set edge [expr {$ya > $target ? $target + $band : $target - $band}]
+    return [expr {$xa + ($xb - $xa) * ($edge - $ya) / ($yb - $ya)}]
+}

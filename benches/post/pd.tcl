@@ -4,32 +4,6 @@ source [file join [file dirname [info script]] .. lib measure.tcl]
 
 namespace eval pd {}
 
-# Time at which the values come back within band of target for good,
-# interpolated at the edge of the band. A record that ends outside the band
-# has no such time.
-proc pd::settle {time values target band} {
-    set last_out -1
-    set index 0
-    foreach value $values {
-        if {abs($value - $target) > $band} {
-            set last_out $index
-        }
-        incr index
-    }
-    if {$last_out < 0} {
-        return [lindex $time 0]
-    }
-    if {$last_out == [llength $values] - 1} {
-        return {}
-    }
-    set ta [lindex $time $last_out]
-    set tb [lindex $time [expr {$last_out + 1}]]
-    set ya [lindex $values $last_out]
-    set yb [lindex $values [expr {$last_out + 1}]]
-    set edge [expr {$ya > $target ? $target + $band : $target - $band}]
-    return [expr {$ta + ($tb - $ta) * ($edge - $ya) / ($yb - $ya)}]
-}
-
 # Every figure of the record as a dict; a figure that the record cannot give
 # is left out and its reason is put under notes
 proc pd::figures {time supply vout en load_on} {
@@ -63,8 +37,7 @@ proc pd::figures {time supply vout en load_on} {
             vout ends at [format %.4f $final] V, not within 30 mV of 1.000 V"
     } else {
         dict set figures overshoot [expr {[measure::maximum $start_vout] - $final}]
-        set settled [pd::settle $start_time $start_vout $final 0.030]
-        if {$settled eq ""} {
+        if {[catch {measure::settle $start_time $start_vout $final 0.030} settled]} {
             dict lappend figures notes "t_start_us not printed: vout never stays within 30 mV of its final value"
         } else {
             dict set figures start [expr {$settled - $rise}]
