@@ -191,6 +191,7 @@ dc VFBEA [expr {$vfb - $overdrive}] [expr {$vfb + $overdrive}] $overdrive
 let ig = i(vg)
 wrdata swing.txt ig
 alter VFBEA dc = $vfb
+alter VOUT dc = $vin
 dc VG 0 $vgate 2.5m VFBEA [expr {$vfb - 40e-3}] [expr {$vfb - 4e-3}] 4m
 let ig = i(vg)
 let vfbea = v(fb_ea)
@@ -199,6 +200,7 @@ dc VG $vgate $vin 2.5m VFBEA [expr {$vfb + 4e-3}] [expr {$vfb + 40e-3}] 4m
 let ig = i(vg)
 let vfbea = v(fb_ea)
 wrdata source.txt ig vfbea
+alter VOUT dc = $vout
 alter VFBEA dc = $vfb
 alter VG dc = $vgate
 "
@@ -247,7 +249,9 @@ $control
 
     # EA output swing. The current at full overdrive gives i_max. Each mirror's compliance
     # comes from the gate level at which the EA balances for a small overdrive, which is where
-    # the loop leaves the gate in dropout; the model's own equation gives the share there.
+    # the loop leaves the gate in dropout; the model's own equation gives the share there. The
+    # sweeps of the gate hold vout at vin, because with the gate low and vout at its operating
+    # point the pass device carries tens of mA and the current limit's clamp drives the gate too.
     set swing [measure::column [read_data swing.txt] ig]
     if {[llength $swing] != 3} {
         error "the overdrive sweep has [llength $swing] points, expected 3"
