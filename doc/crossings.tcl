@@ -21,6 +21,7 @@ set crossings {
 set benches {
     {core load}
     {core loop}
+    {core short}
     {"test load" tload}
     {comparators cmp}
     {"test mux" mux}
@@ -162,8 +163,9 @@ paragraph $channel "Each figure is the worst of its row at that crossing, and th
     that signoff left in the run's spec/table.md. The rows that take mismatch samples (accuracy\
     over 40 seeds and the comparator offsets) were left out with `--samples 0`, so matching is\
     judged at the sign-off corners only. tload_lsb_typ holds at typical in sign-off, and here it\
-    shows how far the ratio moves. tload_code15_ff_cold sets its own temperature of -40 C, which\
-    its place in the figure column shows."
+    shows how far the ratio moves. tload_code15_ff_cold, short_current_ff_cold and\
+    short_overload_ring_ff_cold set their own temperature of -40 C, which their place in the figure\
+    column shows."
 puts $channel "=============== ======= ========= ============ ================="
 puts $channel "crossing        process supply    temperature  resistors and MIM"
 puts $channel "=============== ======= ========= ============ ================="

@@ -8,19 +8,20 @@ bias with loads from 0.1 to 2 mA. A self-test on the chip steps a known load and
 output against a window, so a production tester can check load regulation with a few digital
 pins and two reference levels instead of a precision load.
 
-The regulator is an NMOS-input symmetrical OTA driving a common-source PMOS pass device, with a
-6 pF MIM Miller capacitor from the output to the pass gate and a 50 pF MIM output capacitor. An
-rhigh divider (one top unit to four bottom units, with a feed-forward capacitor across the top
-unit) feeds 0.8 V back against the 0.8 V reference. The self-test hardware adds a test load of
-four binary-weighted NMOS sinks, two window comparators on the feedback node and an analog test
-mux. A small SystemVerilog sequencer (phelio_seq) runs the test. An enable pin, en, powers the
-regulator down to leakage and discharges its output.
+The regulator is an NMOS-input symmetrical OTA driving a common-source PMOS pass device, with a 6 pF
+MIM Miller capacitor from the output to the pass gate and a 50 pF MIM output capacitor. An rhigh
+divider (one top unit to four bottom units, with a feed-forward capacitor across the top unit) feeds
+0.8 V back against the 0.8 V reference, and a current limit senses the pass device with a finger of
+its own and lifts its gate above about 6 mA. The self-test hardware adds a test load of four
+binary-weighted NMOS sinks, two window comparators on the feedback node and an analog test mux. A
+small SystemVerilog sequencer (phelio_seq) runs the test. An enable pin, en, powers the regulator
+down to leakage and discharges its output.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the
 extracted layout, the schematic or the Verilog-A model. "Extracted" means that the core (error
-amplifier, pass device, Miller capacitor and divider) is simulated from its drawn layout with
-wiring capacitance, while the output capacitor, the test load, the comparators and the mux are
-schematics with estimated wire loads. "Schematic" means a bench of one undrawn block alone.
+amplifier, pass device, Miller capacitor, divider and current limit) is simulated from its drawn
+layout with wiring capacitance, while the output capacitor, the test load, the comparators and the
+mux are schematics with estimated wire loads. "Schematic" means a bench of one undrawn block alone.
 
 Pins
 ----
@@ -123,7 +124,7 @@ up (see Self-test).
 
 The load range starts at 0.1 mA because the output pole falls below the loop's unity-gain
 frequency at lighter loads. A 16 uA bleed inside the test load keeps the loop stable with no
-load at all (29.1 degrees of phase margin or more in the CI run's loop bench at zero load, on
+load at all (29.5 degrees of phase margin or more in the sign-off run's loop bench at zero load, on
 the extracted core), so an unloaded part on the tester or after the self-test does not
 oscillate. Below 0.1 mA the margin is not held to the 50 degrees of the table below.
 
@@ -135,11 +136,11 @@ The table gives each figure's least and greatest value over the three sign-off c
 mismatch seeds where the condition says so. The typical value is the one at tt, 1.20 V, 27 C
 without mismatch, the worst of its conditions. The tables are written by ``make
 datasheet-table`` (doc/datasheet_table.tcl) from what each bench printed in the run that they
-name.
+name, which the text calls the sign-off run.
 
 .. electrical table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures from the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on 8 cores).
+Figures from the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -155,121 +156,121 @@ Figures from the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core
      - view
    * - output error after power-up
      - 1 mA, vin ramped in 10 us
-     - 0.0004432
-     - 0.1805
-     - 1.776
+     - 0.0004837
+     - 0.1799
+     - 1.681
      - 30 max
      - mV
      - extracted
    * - output error
      - 0.1 to 2 mA
-     - 0.0545
-     - 0.2706
-     - 2.392
+     - 0.05446
+     - 0.2703
+     - 2.341
      - 30 max
      - mV
      - extracted
    * - output error, mismatch
      - 0.1 to 2 mA, 40 seeds at each corner
-     - 0.0837
+     - 0.09766
      - -
-     - 7.843
+     - 10.38
      - 30 max
      - mV
      - extracted
    * - load regulation
      - 0.1 to 2 mA
-     - 0.04042
-     - 0.07158
-     - 0.4284
+     - 0.04043
+     - 0.07213
+     - 0.5086
      - 
      - mV/mA
      - extracted
    * - dropout
      - 2 mA
-     - 29.43
-     - 34.01
-     - 36.7
+     - 30.06
+     - 34.06
+     - 36.73
      - 120 max (stretch 80)
      - mV
      - extracted
    * - phase margin
      - 0.1, 0.3, 1 and 2 mA
-     - 57.62
-     - 61.78
-     - 79.26
+     - 57.65
+     - 61.8
+     - 79.27
      - 50 min
      - deg
      - extracted
    * - unity-gain frequency
      - 0.1, 0.3, 1 and 2 mA
-     - 1.722
-     - 1.982
-     - 2.141
+     - 1.719
+     - 1.979
+     - 2.139
      - 
      - MHz
      - extracted
    * - phase margin, no external load
      - 16 uA bleed and divider only
-     - 29.11
-     - 29.11
-     - 31.76
+     - 29.48
+     - 29.48
+     - 32.08
      - 25 min (own row)
      - deg
      - extracted
    * - phase margin, test mux on
      - vout, fb or gate on atest with 20 pF, 0.1 and 2 mA
-     - 57.63
-     - 61.78
-     - 79.51
+     - 57.66
+     - 61.8
+     - 79.52
      - 50 min (own row)
      - deg
      - extracted
    * - undershoot
      - 0.1 to 2 mA in 1 us
-     - 24.49
-     - 31.16
-     - 40.27
+     - 24.52
+     - 31.19
+     - 40.3
      - 100 max
      - mV
      - extracted
    * - overshoot
      - 2 to 0.1 mA in 1 us
-     - 27.92
-     - 34.85
-     - 43.01
+     - 27.95
+     - 34.89
+     - 43.19
      - 
      - mV
      - extracted
    * - power-up overshoot
      - 1 mA, vin ramped in 10 us
-     - 45.64
-     - 55.52
-     - 70.4
+     - 45.69
+     - 55.57
+     - 69.97
      - 
      - mV
      - extracted
    * - supply rejection
      - 1 kHz, 2 mA, vin 1.2 and 1.32 V
-     - 48.28
-     - 60.49
-     - 64.82
+     - 47.84
+     - 60.47
+     - 64.81
      - 40 min
      - dB
      - extracted
    * - supply rejection
      - 1 MHz, 2 mA, vin 1.2 and 1.32 V
-     - 5.122
-     - 5.854
-     - 7.396
+     - 5.115
+     - 5.843
+     - 7.388
      - 20 min (stretch)
      - dB
      - extracted
    * - quiescent current
      - test off, bench bias excluded
-     - 34.63
-     - 34.63
-     - 34.63
+     - 37.84
+     - 37.84
+     - 37.84
      - 40 max, typical only
      - uA
      - extracted
@@ -293,7 +294,7 @@ Figures from the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core
      - pin at 0 V or 1.0 V, msel stepped
      - 8.159
      - 8.162
-     - 9.609
+     - 9.605
      - 30 max (own row)
      - mV
      - extracted
@@ -349,7 +350,7 @@ Figures from the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core
      - lowest over the judged clocks
      - 799.5
      - 799.8
-     - 801.1
+     - 800.9
      - 
      - mV
      - extracted
@@ -357,15 +358,15 @@ Figures from the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core
      - highest over the judged clocks
      - 800.5
      - 800.5
-     - 802.2
+     - 802.1
      - 
      - mV
      - extracted
    * - vout movement, self-test
      - good part, from start to 5 us after done
-     - 8.498
-     - 10.34
-     - 10.34
+     - 8.449
+     - 10.25
+     - 10.25
      - 50 max (own row)
      - mV
      - extracted
@@ -394,24 +395,24 @@ blocks as schematics, except where a caption says otherwise.
 .. figure:: plots/loop_gain.png
 
    Loop gain and phase at 0.1 and 2 mA, typical corner, with the loop broken at fb (loop bench).
-   The unity-gain frequency is about 2 MHz. The CI run gave 61.8 degrees of phase margin at
+   The unity-gain frequency is about 2 MHz. The sign-off run gave 61.8 degrees of phase margin at
    0.1 mA and 76.6 degrees at 2 mA at this corner.
 
 .. figure:: plots/psrr.png
 
    Supply rejection at 2 mA from the 1.2 V rail (psrr bench). The rejection falls with the loop
-   gain above a few kHz and is 5.1 to 6.7 dB at 1 MHz from this rail in the CI run, well short
+   gain above a few kHz and is 5.1 to 6.7 dB at 1 MHz from this rail in the sign-off run, well short
    of the 20 dB stretch row.
 
 .. figure:: plots/load_step.png
 
-   Load step from 0.1 to 2 mA and back with 1 us edges (step bench). The CI run gave 31.2 mV of
-   undershoot at typical and 40.3 mV at ff, 105 C.
+   Load step from 0.1 to 2 mA and back with 1 us edges (step bench). The sign-off run gave 31.2 mV
+   of undershoot at typical and 40.3 mV at ff, 105 C.
 
 .. figure:: plots/powerup.png
 
    Power-up with vin ramped from 0 to 1.2 V in 10 us at 1 mA (powerup bench). vout follows vin
-   until the loop takes over. In the CI run it overshot by 56 mV at typical and stayed within
+   until the loop takes over. In the sign-off run it overshot by 56 mV at typical and stayed within
    30 mV of 1.000 V from 10.4 us on, as the ramp ends.
 
 .. figure:: plots/selftest.png
@@ -440,7 +441,7 @@ microsecond with no load (power-down table below).
 
 .. power-down table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the power-down bench in the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on 8 cores), at 0.1 and 2 mA, the worst of the two.
+Figures of the power-down bench in the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores), at 0.1 and 2 mA, the worst of the two.
 The core is its extracted layout, the other blocks are schematics.
 
 .. list-table::
@@ -453,34 +454,34 @@ The core is its extracted layout, the other blocks are schematics.
      - ff_1v32_105c
      - limit
    * - current from vin with en low (uA)
-     - 0.03761
-     - 0.01128
-     - 2.05
+     - 0.03936
+     - 0.01221
+     - 2.135
      - 1 max (10 max at ff)
    * - vout peak while vin ramps with en low (mV)
-     - 36.68
-     - 34.05
-     - 37.46
+     - 36.51
+     - 33.93
+     - 36.9
      - 100 max
    * - start, en rising to vout within 30 mV (us)
-     - 1.828
-     - 2.478
-     - 1.368
+     - 1.84
+     - 2.477
+     - 1.369
      - 20 max
    * - overshoot at start (mV)
-     - 23.92
-     - 22.68
-     - 29.84
+     - 23.94
+     - 22.66
+     - 29.83
      - 100 max
    * - peak current from vin at start (mA)
-     - 2.067
-     - 2.068
-     - 2.071
+     - 2.092
+     - 2.092
+     - 2.098
      - 5 max
    * - discharge, en falling to vout below 0.1 V (us)
-     - 0.9566
-     - 1.21
-     - 0.8271
+     - 0.9605
+     - 1.209
+     - 0.8321
      - 50 max
 
 .. end of power-down table
@@ -499,6 +500,90 @@ when hot, so its limit is 10 uA at ff and 1 uA elsewhere. These rows are the pro
    before en falls. The bench's switch drops the 2 mA at once, so vout jumps toward vin just
    before en falls. Load steps with 1 us edges are the step bench's.
 
+Current limit
+-------------
+
+The core limits the current of its pass device, so a short on vout draws a few milliamperes from
+the shared core rail instead of tens. A sense finger of the pass device, one two-hundredth of its
+width, shares its gate and source, and a common-gate pair holds the finger's drain at vout, so the
+two share their operating point in saturation and in dropout. Above 25 uA of sense current a
+clamp returns eight times the excess into the pass gate, against the error amplifier, which can
+pull at most 8 uA from it. The limit sets in near 4.1 to 4.4 mA with vout still at 1 V, and it
+rises to about 6.3 mA with vout shorted, because the pass device then has the whole supply
+across it. The load range ends at 2 mA. Apart from the 3.2 uA that the limit adds to the
+quiescent current at typical, it moved no worst figure from 0.1 to 2 mA by more than 0.5 dB,
+0.4 deg or 0.2 mV, except the output error over 40 seeds, whose mismatch draws changed with the
+new devices (design notes, Current limit). These rows are the project's own.
+
+.. current-limit table: written by doc/datasheet_table.tcl, do not edit by hand
+
+Figures of the short bench in the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores), at 1 mA before the short. The core is its
+extracted layout, the other blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - figure
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v32_105c
+     - ff_1v32_105c at -40 C
+     - limit
+   * - onset, vout 10 mV below its value at 1 mA (mA)
+     - 4.275
+     - 4.084
+     - 4.335
+     - 4.427
+     - 3 min
+   * - current from vin, vout shorted through 1 Ohm, settled (mA)
+     - 6.331
+     - 6.192
+     - 6.281
+     - 6.434
+     - 4 to 10
+   * - peak current from vin as the short lands (mA)
+     - 55.78
+     - 59
+     - 55.04
+     - 62.64
+     - printed only
+   * - recovery after release, vout within 30 mV (us)
+     - 0.5775
+     - 0.7029
+     - 0.4743
+     - 0.5132
+     - 20 max
+   * - overshoot after release (mV)
+     - 16.01
+     - 16.11
+     - 21.86
+     - 21.91
+     - 100 max
+   * - ring-back in an overload of 1.5 times the limit (mV)
+     - 0.006405
+     - 0.006125
+     - 0.005133
+     - 0.003791
+     - 1 max
+
+.. end of current-limit table
+
+The short bench sweeps the CDR load from 0 to 15 mA at DC, and in a transient closes a 1 Ohm
+short from vout to ground in 10 ns with 1 mA of load, holds it for 5 us and opens it. The onset
+is the load at which vout has fallen 10 mV below its value at 1 mA. The settled current is the
+mean current from vin over the last 2 us of the short. The peak comes in the first tens of
+nanoseconds, while the Miller capacitor holds the gate below ground, and is printed only. The
+overload steps the load from 1 mA to 1.5 times the current at the sweep's end, and the ring-back
+is the largest rise of vout above its settled level after it first reaches it. The clock is held
+low in both transients, which with the test off only gates the comparators.
+
+.. figure:: plots/current_limit.png
+
+   Output voltage against the CDR load's setting up to 15 mA at the three corners (short bench).
+   Below 0.2 V the bench's load draws less than its setting, as a real load does, so vout comes
+   to rest where the load line meets the limit.
+
 Self-test
 ---------
 
@@ -515,7 +600,7 @@ the sequencer steps the code down through 8, 4, 2 and 1, 8 clocks each and not j
 drops test_en and tl together and raises done, with pass high only if every judged flag was
 high. test_en is high for 132 clocks (26.4 us). A start held high runs the test once. A start
 seen during a run is ignored, and rst_n stops a run at once. The loads in the table are the test
-load bench's at typical in the CI run.
+load bench's at typical in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -558,7 +643,7 @@ en can therefore end a run with pass low, but it can never pass a bad part. A fa
 run on leaves done and pass as they were, so the last verdict can be read in power-down.
 
 Each switch of the test load turns on and off through a slow stage, so the load current moves in
-0.5 to 1.9 us (10 to 90 %, tload bench in the CI run, schematic), and the ramp-down leaves the
+0.5 to 1.9 us (10 to 90 %, tload bench in the sign-off run, schematic), and the ramp-down leaves the
 loop one LSB before test_en falls. vout
 therefore stays close to 1.000 V through the whole run, and a system can run the self-test at
 power-on with the CDR alive. The own row selftest_quiet holds vout within 50 mV of 1.000 V from
@@ -567,13 +652,13 @@ start until 5 us after done on a good part at every corner.
 The comparators are biased and clocked only while test_en is high, and each has a static
 preamplifier in front of its StrongARM latch, so that the latch's kickback never reaches fb. Their
 input offset sigma over 10 mismatch seeds at typical is 1.76 mV for the low comparator and
-1.03 mV for the high one (cmp bench in the CI run, schematic, as ``signoff run`` reports it).
+1.03 mV for the high one (cmp bench in the sign-off run, schematic, as ``signoff run`` reports it).
 
 The self-test catches an output that leaves the window at any code from 0.125 to 1.875 mA: a
 weak or open pass device, a broken divider, an error amplifier that has lost its gain or gained
 a large offset, and a reference or bias that is far off. It reports fail on a good part whose
 reference is raised by 60 mV at every corner, and lowered by 60 mV at typical (selftest bench in
-the CI run, extracted core). It cannot see errors smaller
+the sign-off run, extracted core). It cannot see errors smaller
 than the window, so it does not check the 30 mV accuracy of the specification. It says nothing
 about stability beyond the settling that ends before the judged clocks, nothing about supply
 rejection, line regulation or quiescent current, and nothing about loads above 1.875 mA. The
@@ -602,11 +687,11 @@ Test mux
      - gate
      - 2 MOhm of rhigh and a transmission gate
 
-The select is decoded break-before-make. The series resistors keep the tester's pin (ESD pair
-and 20 pF) out of the loop, so the phase margin stays above 50 degrees with any input selected,
-and a pin left charged at 0 V or 1.0 V moves vout by less than 30 mV when it is selected (loop
-and mux benches in the CI run, extracted core, own rows). Read fb and gate with a high-impedance probe, because the series
-resistance divides against the tester's own load.
+The select is decoded break-before-make. The series resistors keep the tester's pin (ESD pair and 20
+pF) out of the loop, so the phase margin stays above 50 degrees with any input selected, and a pin
+left charged at 0 V or 1.0 V moves vout by less than 30 mV when it is selected (loop and mux benches
+in the sign-off run, extracted core, own rows). Read fb and gate with a high-impedance probe,
+because the series resistance divides against the tester's own load.
 
 Behavioural model
 -----------------
@@ -622,7 +707,7 @@ and the Miller zero come out of the model's node equations.
 
 .. model table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the model bench in the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on 8 cores). They come from the model, with its
+Figures of the model bench in the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores). They come from the model, with its
 parameters taken from the extracted core at each corner.
 
 .. list-table::
@@ -634,43 +719,44 @@ parameters taken from the extracted core at each corner.
      - ss_1v14_m40c
      - ff_1v32_105c
    * - output against load, largest difference from the extracted core (mV)
-     - 0.001529
-     - 0.005477
-     - 0.06788
+     - 0.0009849
+     - 0.004924
+     - 0.114
    * - phase margin, worst of 0.1 and 2 mA (deg)
-     - 60.98
-     - 61.72
-     - 56.48
+     - 61.1
+     - 62.15
+     - 56.44
    * - dropout at 2 mA (mV)
-     - 32.96
-     - 36.29
-     - 28.23
+     - 33
+     - 36.31
+     - 29.27
    * - supply rejection at 1 kHz, 2 mA, at the corner's vin (dB)
-     - 60.47
-     - 60.93
-     - 53.58
+     - 60.45
+     - 60.92
+     - 54.09
 
 .. end of model table
 
-The specification holds the model's output against load within 5 mV of the transistors at
-typical. The transistors in that comparison are the extracted core with phelio_cout in the
-load bench's surroundings, swept from 0.1 to 2 mA. The model's phase margin and dropout are
-also held to the specification's 50 degrees and 120 mV at every corner (own rows), which is how
-the planted fault with a Miller capacitor of a tenth its size is caught. In the CI run the
-loop bench on the whole macro with the extracted core gave 61.8, 63.8 and 57.6 degrees at tt, ss and ff (worst of 0.1 and
-2 mA), and the dropout bench 34.0, 36.7 and 29.4 mV.
+The specification holds the model's output against load within 5 mV of the transistors at typical.
+The transistors in that comparison are the extracted core with phelio_cout in the load bench's
+surroundings, swept from 0.1 to 2 mA. The model's phase margin and dropout are also held to the
+specification's 50 degrees and 120 mV at every corner (own rows), which is how the planted fault
+with a Miller capacitor of a tenth its size is caught. In the sign-off run the loop bench on the
+whole macro with the extracted core gave 61.8, 63.8 and 57.7 degrees at tt, ss and ff (worst of 0.1
+and 2 mA), and the dropout bench 34.1, 36.7 and 30.1 mV.
 
 The model is meant for long records that the transistors would make too slow, such as system
 simulations of the CDR supply. It covers en high only. It leaves out the test load and its
 bleed, the comparators, the test mux, the power-down block and the wiring between blocks, and it
-has no noise.
+has no noise. It has no current limit either, because the limit sets in above 4 mA and moves no
+figure inside the load range. Loads above 2 mA need the transistors.
 
 Sequencer
 ---------
 
 phelio_seq is synthesised and routed with the kit's stock OpenROAD flow (flow/, ``make
 flow-bench``) at 5 MHz with a 5 % derate, timed at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) standard-cell corners. In the CI run the flow bench synthesised 159 cells, 25 of them
+-40 C) standard-cell corners. In the sign-off run the flow bench synthesised 159 cells, 25 of them
 flip-flops, and placed 185 instances with the flow's own buffers and tap cells on an
 18402 um2 die. The worst setup slack is on the 10 ns bound that the constraints put on the
 asynchronous rst_n and en. The worst clocked path (start to count[4]) has 97.64 ns of slack in
@@ -678,7 +764,7 @@ the flow's own final report.
 
 .. sequencer table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the logic and flow benches in the CI run of make test at commit f54d8d0 (8 min 34 s and 60.4 core-minutes of CPU on 8 cores). The first two come from the
+Figures of the logic and flow benches in the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores). The first two come from the
 RTL in Icarus, the others from the routed layout in OpenROAD.
 
 .. list-table::
@@ -709,13 +795,15 @@ RTL in Icarus, the others from the routed layout in OpenROAD.
 Layout
 ------
 
-The core is drawn in Magic from the kit's device generators and measures 200 x 92 um
-(18400 um2, the area of the drawn layout that ``signoff run signoff/phelio_core.toml`` reported in
-the CI run). The error amplifier's input pair is common-centroid over two rows, its mirrors are
+The core is drawn in Magic from the kit's device generators and measures 200 x 92 um (18400 um2, the
+area of the drawn layout that ``signoff run signoff/phelio_core.toml`` reported in the sign-off
+run). The error amplifier's input pair is common-centroid over two rows, its mirrors are
 interdigitated, the divider's units sit between dummies, the pass device is a 40-finger array and
 the Miller capacitor sits beside it as nine 21 um MIM units. The divider's top is taken from the
-vout pin on its own wire. DRC is clean in the kit's deck and LVS matches
-(``signoff run signoff/phelio_core.toml`` in the CI run). The output capacitor, the test load,
+vout pin on its own wire. The current limit's sense finger stands against the pass device's end in
+the same orientation, on its vin strap and gate row, with the servo, the mirrors and the clamp in a
+strip beside it over the capacitor's corner. DRC is clean in the kit's deck and LVS matches
+(``signoff run signoff/phelio_core.toml`` in the sign-off run). The output capacitor, the test load,
 the comparators, the mux and the power-down block are not drawn yet.
 
 .. figure:: phelio_core_layout.png

@@ -201,6 +201,28 @@ proc sheet::main {spec run} {
     set table [list_table "40 15 15 15 15" [list figure {*}$corners limit] $rows]
     set power_block "Figures of the power-down bench in $run, at 0.1 and 2 mA, the worst of the two.\nThe core is its extracted layout, the other blocks are schematics.\n\n$table"
 
+    # current limit at each corner and at ff, 1.32 V, -40 C
+    set rows {}
+    set columns [concat $corners ff_1v32_105c_temp_-40]
+    foreach {label figure limit} {
+        "onset, vout 10 mV below its value at 1 mA (mA)" onset_ma "3 min"
+        "current from vin, vout shorted through 1 Ohm, settled (mA)" short_ma "4 to 10"
+        "peak current from vin as the short lands (mA)" peak_ma "printed only"
+        "recovery after release, vout within 30 mV (us)" recovery_us "20 max"
+        "overshoot after release (mV)" overshoot_mv "100 max"
+        "ring-back in an overload of 1.5 times the limit (mV)" overload_ring_mv "1 max"
+    } {
+        set row [list $label]
+        foreach column $columns {
+            lappend row [number [values $spec short $figure $column]]
+        }
+        lappend row $limit
+        lappend rows $row
+    }
+    set table [list_table "40 12 12 12 12 12" \
+        [list figure {*}$corners "ff_1v32_105c at -40 C" limit] $rows]
+    set limit_block "Figures of the short bench in $run, at 1 mA before the short. The core is its\nextracted layout, the other blocks are schematics.\n\n$table"
+
     # sequencer
     set rows {}
     foreach {label bench figure limit} {
@@ -222,6 +244,7 @@ proc sheet::main {spec run} {
     set text [replace_block $text "electrical table" $electrical_block]
     set text [replace_block $text "model table" $model_block]
     set text [replace_block $text "power-down table" $power_block]
+    set text [replace_block $text "current-limit table" $limit_block]
     set text [replace_block $text "sequencer table" $sequencer_block]
     set channel [open $path w]
     puts -nonewline $channel $text

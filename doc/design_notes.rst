@@ -250,17 +250,17 @@ The bleed softens it, since the pass device already carries 18 uA. At typical th
 Drawn core
 ----------
 
-The core (EA, pass device, Miller capacitor and divider) is drawn by layout/phelio_core.tcl and
-one script a block beside it, from the kit's Magic generators. The divider sits at the left, the
-EA beside it, the Miller capacitor at the right, and the pass device above the EA's right half
-with its vout strap facing down onto a 6 um Metal3 bus. The EA's input pair is split into
-single-finger units over two rows (ABBA over BAAB) with dummies at the row ends, and each mirror
-pair is interdigitated the same way. The divider's five rhigh units stand side by side with a
-dummy at each end, the top unit in the middle, and the feed-forward MIM beside them. The Miller
-capacitor is nine 21 x 21 um units, because Magic's generator draws no MIM over 30 um a side.
-The schematic lists the same nine units, which add 0.3 % of perimeter capacitance (5.984 pF
-against 5.964 pF, hand ngspice AC runs of the two schematic forms at typical). The drawn core is
-18400 um2 (area reported by `signoff run signoff/phelio_core.toml` in the CI run).
+The core (EA, pass device, Miller capacitor, divider and current limit) is drawn by
+layout/phelio_core.tcl and one script a block beside it, from the kit's Magic generators. The
+divider sits at the left, the EA beside it, the Miller capacitor at the right, and the pass device
+above the EA's right half with its vout strap facing down onto a 6 um Metal3 bus. The EA's input
+pair is split into single-finger units over two rows (ABBA over BAAB) with dummies at the row ends,
+and each mirror pair is interdigitated the same way. The divider's five rhigh units stand side by
+side with a dummy at each end, the top unit in the middle, and the feed-forward MIM beside them. The
+Miller capacitor is nine 21 x 21 um units, because Magic's generator draws no MIM over 30 um a side.
+The schematic lists the same nine units, which add 0.3 % of perimeter capacitance (5.984 pF against
+5.964 pF, hand ngspice AC runs of the two schematic forms at typical). The drawn core is 18400 um2
+(area reported by `signoff run signoff/phelio_core.toml` in the CI run).
 
 The divider's top is taken from the vout pin on a wire of its own, so the bus between the pass
 device and the pin is inside the loop and costs no accuracy. It does add to the dropout. The
@@ -287,6 +287,32 @@ Layout failures met on the way:
   cell was the ring's, so the body got no marks. The EA's p-tap ring stands in for the guard.
 - After a Magic `drc check` in the same session, the rhigh cells were written without their pSD,
   so the GDS is written before any DRC in Magic.
+
+The current limit is drawn by layout/phelio_ilim.tcl in a 55.8 x 16 um strip right of the pass
+device and over the Miller capacitor's corner, so the core keeps its outline. The sense finger
+stands against the pass device's right end in a guard ring of its own, with the same finger
+direction and its active level with the pass device's fingers. Its source is on the pass
+device's vin strap and its gate on the pass device's upper gate row. The servo takes vout from
+the right end of the pass device's vout strap on a wire of its own, so the bus current never
+reaches the sense. One PMOS row under a vin rail holds the clamp (XMD among eight XMO units) and
+the servo pair, a single common-centroid row of 1 um units. Below it stand the sense mirror (ABBA
+in 1 um units with XMCT in the middle), the two bias copies, and the reference, whose 1 um diode
+stands among XMR's five 5 um fingers, 0.6 of a unit off their centre. Matched rows have a dummy
+at each end as in the EA. The extracted core has 166 transistors, against 123 before, and the
+limit's vss riser is about 18 Ohm of Metal2 by hand count, under 1 mV at its tens of uA. The
+onset of the limit at ss moved from 4.28 mA on the schematic to 4.08 mA on the extracted core
+(short bench, signoff sim of both views).
+
+Layout failures met while drawing the limit:
+
+- The sense finger was first drawn with a gate contact row at one end only. The generator's guard
+  ring then cut pSD to 0.22 um past the gate's other end, which the kit's deck flags as pSD.i. It
+  now has contact rows at both ends like the pass device, and its drain steps past the lower gate
+  pad.
+- That lower gate pad joins no wire, so it failed the minimum Metal2 area (M2.d, 0.144 um2). It is
+  widened along the ring.
+- Moving the ring's via stack up to clear the pad first shorted vin to the gate through the gate
+  wire above it (LVS). The stack now ends 0.21 um below that wire.
 
 Behavioural model
 -----------------
@@ -496,6 +522,97 @@ misses, and none of them is a failure of a block that this change brought:
   60.1 deg or more, and the mux open 60.1 deg at 0.1 mA.
 
 
+Current limit
+-------------
+
+Without a limit the pass device drew 29 to 69 mA from vin with vout shorted through 1 Ohm
+(held-node operating points of the macro), from a rail that the SerDes logic shares and through
+straps drawn for 2 mA. phelio_ilim in the core now holds it near 6 mA. A sense finger (XMS, one
+1 um finger at the pass device's 0.13 um) shares the pass device's gate and source, so it carries
+a two-hundredth of the pass current. A common-gate pair (XMC1, XMC2) holds the sense drain sd at
+vout, and the sense current runs through XMC1 into an NMOS mirror. At node y the mirror's copy
+meets a 25 uA PMOS reference (XMR, 25 times a 1 uA copy of the bench bias). Below 25 uA the
+reference only delivers what the mirror draws. Above it the rest flows through the diode XMD, and
+XMO returns eight times that into the gate. The EA can sink at most 8 uA from the gate, so the
+clamp takes over within 1 uA of sense current, about 0.2 mA of load.
+
+The servo lets the sense follow the pass device into triode. In dropout at ss, -40 C the pass
+device carries 2 mA at 37 mV with its gate near 0.15 V, where a finger with its drain near ground
+would read 9 to 16 mA. XMC2's bias is 0.3 uA from ibias (XMCB) plus a fifth of the sense current
+(XMCT), so the pair stays at equal density from light load to the limit. sd sits 0.8 mV above
+vout at 2 mA at ss, -40 C, and 13 mV below it at typical, where the pass device is not in triode
+(hand DC sweeps of the macro, schematic). The dropout at ss, -40 C is 36.73 mV with the limit,
+against 36.7 mV before it (dropout bench in the run of make test at b31ddda and in the CI run at
+f54d8d0, extracted core).
+
+The onset lies between 4.08 and 4.43 mA and the settled short current between 6.19 and 6.43 mA at
+the three corners and at ff, 1.32 V, -40 C (short bench in the run at b31ddda, extracted core). The
+two differ because in a short cg sits at ground and sd cannot fall below the vsg of XMC1, about 0.6
+V, while the pass device has the whole supply across it. At 0.13 um drain-induced barrier lowering
+then lets the pass device carry about 45 % more for the same sense current than with vout at 1 V.
+Between the two, vout falls along the CDR load's fold-back. The 1 um finger matches the pass
+device's 5 um fingers less well than a wider one would, and ten mismatch seeds at each of tt, ss, ff
+and ff at -40 C put the onset between 3.69 and 4.95 mA and the current at the sweep's 15 mA end
+between 5.58 and 6.96 mA (hand DC sweeps of the macro, schematic, before the servo and mirror took
+the drawn 1 um fingers).
+
+When a short lands the Miller capacitor drags the gate to about -0.16 V, and the current from vin
+peaks at 55 to 63 mA for some 40 ns before the clamp lifts the gate (peak_ma, printed only).
+After the release the pass device recharges the output at the limit, and vout is back within
+30 mV in 0.47 to 0.70 us with 16 to 22 mV of overshoot. With a load that asks for 1.5 times the
+limit, vout settles near 0.13 V and comes back by 6.4 uV at most, so the limit loop does not ring
+where its gain is highest (ff, 1.32 V, -40 C) or anywhere else. A scratch copy with 5 pF added on
+y rang for about 5 us with a ring-back of 100 mV, so the figure does see a loop short of margin
+(short bench on a scratch copy of the first cut, schematic).
+
+The limit adds 3.2 uA to the quiescent current at typical (34.63 to 37.84 uA, iq bench in the two
+runs above), against the plan's 2 uA. 1.06 uA goes to the reference's bias and 0.33 uA to XMCB.
+The rest scales with the load, because the sense current is drawn twice, in the sense branch and
+in its copy at y, and XMCT takes a fifth of it once more. At the iq bench's 0.1 mA that is about
+1.4 uA (operating points of the macro, schematic).
+
+With en low, phelio_pd shunts ibias, so the reference and XMCB are off, XMD pulls y to vin, and
+the gate sits at vin with the sense off. The clamp can only lift the gate, so it agrees with the
+pull-up. Against the CI run at f54d8d0 the pd rows moved by 0.6 mV, 0.09 uA and 0.03 mA at most.
+
+The limit sits above the load range. Against the CI run at f54d8d0 no worst figure from 0.1 to 2 mA
+moved by more than 0.5 dB, 0.4 deg or 0.2 mV, so the behavioural model has no limit. The output
+error over 40 seeds is the exception, from 7.8 mV (ff, seed 23) to 10.4 mV (ss, seed 38). ngspice
+draws each device's mismatch in netlist order, so the limit's devices gave every seed a new draw of
+the whole core. Seed 38 is a flat offset of 10.3 mV from 0.1 to 2 mA, where a clamp at work would
+grow with load, and the same deck with the extracted core's devices listed in reverse order moved
+vout at 0.1 mA from 0.9897 to 0.9973 V (hand runs of the load bench's deck at ss, seed 38).
+
+The planted fault draws and netlists the reference diode XMRD 0.5 um wide, the clamp diode's
+width typed in place of 1 um. The reference doubles and the short draws 11.1 to 11.4 mA, which
+misses short_current at every corner. A lost clamp gain would not do as a fault. With XMO at one
+unit the clamp needs 8 uA more of sense current before it overrides the EA, and the limit rises
+only to about 8.6 mA, still inside the row (hand DC sweeps, schematic).
+
+`make crossings` ran the short bench as well, in 19 minutes on 8 cores. Every short bench row is
+met at every crossing, with the onset lowest at ff, 1.14 V, 105 C (4.01 mA) and the short current
+highest at ff, 1.32 V, -40 C (6.43 mA). The two misses are the 1 uA power-down row at the hot
+crossings, as before (Crossings with power-down). loop_zero_load at ff, 1.32 V, -40 C gives
+25.24 deg, against 24.84 deg in the run before, so it is now met.
+
+Failures met on the way:
+
+- The first servo biased XMC2 with a fixed 0.5 uA. XMC1 then ran at a much higher density near
+  the limit, so sd sat 50 to 60 mV above vout at ss, -40 C, where the pass device is in triode at
+  the limit, and the sense read about 60 % of its share. With one mismatch seed at ss the limit
+  at a vout of 1 V rose to 7.4 mA while the settled short current was 6.1 mA (hand DC sweeps,
+  schematic). XMCT now adds a fifth of the sense current to XMC2's bias.
+- The drawn servo pair and sense mirror are common-centroid rows of 1 um units, and the schematic
+  had 5 um and 2 um fingers. sd then sat 10.9 mV below vout at 2 mA with 1.04 V in at typical on
+  the extracted core, against 4.5 mV on the schematic. The schematic now has the drawn fingers.
+- The model bench swept the gate down to 0 V with vout held at its operating point to find the
+  EA's output compliance. With the limit in, the pass device carried tens of mA there and the
+  clamp drove the gate too, so the bench read the clamp's current as the EA's. The model's
+  dropout came out at 82.6 to 235.6 mV (run of make test at 37a2a4a). Those sweeps now hold vout
+  at vin, where neither the pass device nor the sense carries current, and the model's dropout is
+  29.3 to 36.3 mV as before.
+
+
 Bench cost
 ----------
 
@@ -650,6 +767,16 @@ logic    1     0.0     0.0
 
 The four planted faults of signoff/phelio.toml took 43 s, the core's own configuration about 20 s,
 and the build and the tests of the measurement code the rest.
+
+The short bench came with the current limit. It holds the clock low in its two transients. With
+the test off the clock only gates the comparators, and its edges made 9,000 of the short's 9,800
+time points (41 s against 5.4 s of CPU at tt) while moving no figure by more than 0.2 mV or
+0.01 mA. Its largest steps are 50 ns in the short and 20 ns in the overload, and it keeps the
+configuration's reltol of 1e-4, because at 1e-3 two runs of an earlier deck stopped on a time
+step too small just after the release. Its four runs took 0.5 core-minutes in the run of make test
+at b31ddda. The limit's 43 transistors (8 of them dummies) raised the macro's device count, and
+the self-test's nine runs went from 31.7 to 37.8 core-minutes, the longest from 3.9 to 4.8 minutes
+(ss, good part). That run took 9 min 57 s on 8 cores and 69.5 core-minutes of CPU.
 
 Self-test run time
 ------------------

@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only
-the requirements and the plan. They worked concrete cases by hand and reported the faults that
-they could show. A second reading of the plan later added three more cases, and the review of
-the first cut added the zero-load case. The power-down mode and the quiet self-test were read
-the same way before they were built, which added the last two cases of the table and the minor
-ones below it. Each case is kept here with the fix that went into the design and the run that
-covers it.
+The plan was reviewed before any design work by reviewers who had no part in it and read only the
+requirements and the plan. They worked concrete cases by hand and reported the faults that they
+could show. A second reading of the plan later added three more cases, and the review of the first
+cut added the zero-load case. The power-down mode and the quiet self-test were read the same way
+before they were built, which added the test-load kick and enable start-up cases and the minor ones
+below the table, and so was the current limit, which added the last two cases. Each case is kept
+here with the fix that went into the design and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +113,25 @@ covers it.
        100 clocks after en rises, and a start seen before or during the hold-off runs at its end.
      - selftest bench with en and start raised together (own row selftest_start_with_en). Logic
        bench cases for start with en, start during the hold-off and start while en is low.
+   * - The limit's sense finger reads the pass device's saturation current. In dropout at ss,
+       1.14 V, -40 C the pass device carries 2 mA in triode at 37 mV with its gate near 0.15 V,
+       while a sense finger with its drain near ground reads 9 to 16 mA, so any limit under about
+       9 mA trips in dropout and doubles the dropout.
+     - serious
+     - A common-gate pair holds the sense drain at vout, so the finger and the pass device see
+       the same vsg and vsd in triode and in saturation. The pair's bias follows the sense
+       current, which keeps it at equal density up to the limit (design notes, Current limit).
+     - dropout and load rows at every corner with the limit in the extracted core. short bench
+       (onset and settled current at every corner, own rows short_onset and short_current).
+   * - The clamp is opposed by the EA until it sources the EA's whole 8 uA. With a sense ratio
+       of 300 and a plain mirror it starts 2.4 mA below the limit and puts vout 18 mV low at
+       2 mA (45 mV at 1.32 V).
+     - serious
+     - The clamp returns 8 times the sense current above its reference into the gate, so it
+       overrides the EA within 1 uA of sense current, 0.2 mA of load at a ratio of 200. The onset
+       is held at 3 mA or more and the settled short current at 4 to 10 mA.
+     - short bench (own rows short_onset, short_current and short_current_ff_cold). Load rows at
+       every corner and over 40 seeds.
 
 Minor cases from the same reading, each fixed before it was built:
 
@@ -128,3 +147,9 @@ Minor cases from the same reading, each fixed before it was built:
 - A fall of en during a run ends it with done high and pass low, so an en glitch can end a run
   but never pass a bad part (logic bench cases, and the selftest bench with en dropped in mid-run,
   own rows selftest_en_drop_done and selftest_en_drop_fails).
+- When a short lands, the Miller capacitor drags the gate down and the pass device conducts tens
+  of milliamperes for a few tens of nanoseconds before the clamp lifts the gate, so the short
+  bench prints the peak current from vin as well as the settled one (peak_ma, printed only).
+- The limit loop closes through the gate and is checked for ringing in an overload of 1.5 times
+  the limit, also at ff, 1.32 V, -40 C, where the clamp's gain is highest (own rows
+  short_overload_ring and short_overload_ring_ff_cold).

@@ -87,6 +87,20 @@ set ylabel 'vout (mV)'
 set yrange \[990:1010\]
 plot [join $lines {, }]"
 
+# current limit, load swept past the limit
+set lines {}
+foreach corner $corners {
+    set data [simulate short $corner short_sweep.txt]
+    lappend lines "'$data' every ::1 using (\$1*1e3):2 with lines title '[corner_label $corner]'"
+}
+gnuplot current_limit "
+set title \"Output against load up to 15 mA\\n(signoff sim short, $view)\"
+set xlabel 'load setting (mA)'
+set ylabel 'vout (V)'
+set xrange \[0:15\]
+set yrange \[0:1.1\]
+plot [join $lines {, }]"
+
 # loop gain at the ends of the load range
 set magnitude {}
 set phase {}
