@@ -687,11 +687,11 @@ Test mux
      - gate
      - 2 MOhm of rhigh and a transmission gate
 
-The select is decoded break-before-make. The series resistors keep the tester's pin (ESD pair and 20
-pF) out of the loop, so the phase margin stays above 50 degrees with any input selected, and a pin
-left charged at 0 V or 1.0 V moves vout by less than 30 mV when it is selected (loop and mux benches
-in the sign-off run, extracted core, own rows). Read fb and gate with a high-impedance probe,
-because the series resistance divides against the tester's own load.
+The select is decoded break-before-make. The series resistors keep the tester's pin (ESD pair and
+20 pF) out of the loop, so the phase margin stays above 50 degrees with any input selected, and a
+pin left charged at 0 V or 1.0 V moves vout by less than 30 mV when it is selected (loop and mux
+benches in the sign-off run, extracted core, own rows). Read fb and gate with a high-impedance
+probe, because the series resistance divides against the tester's own load.
 
 Behavioural model
 -----------------

@@ -547,10 +547,10 @@ f54d8d0, extracted core).
 
 The onset lies between 4.08 and 4.43 mA and the settled short current between 6.19 and 6.43 mA at
 the three corners and at ff, 1.32 V, -40 C (short bench in the run at b31ddda, extracted core). The
-two differ because in a short cg sits at ground and sd cannot fall below the vsg of XMC1, about 0.6
-V, while the pass device has the whole supply across it. At 0.13 um drain-induced barrier lowering
-then lets the pass device carry about 45 % more for the same sense current than with vout at 1 V.
-Between the two, vout falls along the CDR load's fold-back. The 1 um finger matches the pass
+two differ because in a short cg sits at ground and sd cannot fall below the vsg of XMC1, about
+0.6 V, while the pass device has the whole supply across it. At 0.13 um drain-induced barrier
+lowering then lets the pass device carry about 45 % more for the same sense current than with vout
+at 1 V. Between the two, vout falls along the CDR load's fold-back. The 1 um finger matches the pass
 device's 5 um fingers less well than a wider one would, and ten mismatch seeds at each of tt, ss, ff
 and ff at -40 C put the onset between 3.69 and 4.95 mA and the current at the sweep's 15 mA end
 between 5.58 and 6.96 mA (hand DC sweeps of the macro, schematic, before the servo and mirror took

@@ -122,12 +122,13 @@ layout fault (the Kelvin via left out). Both configurations end in SIGNOFF PASS.
 
 ## Current limit
 
-A short on the CDR domain would have drawn 29 to 69 mA from the shared core rail. The core now
-holds the pass device near 6 mA. A 1 um sense finger shares the pass device's gate and source, a
-common-gate pair holds its drain at vout so that it reads a two-hundredth of the pass current in
-saturation and in dropout alike, and above 25 uA of sense current a clamp returns eight times the
-excess into the gate, which overrides the EA's 8 uA. The figures from the same run, with 1 mA on
-vout before the short:
+A short on the CDR domain would have drawn 29 to 69 mA from the shared core rail (held-node
+operating points of the macro without the limit). The core now holds the pass device near 6 mA.
+A 1 um sense finger shares the pass device's gate and source, a common-gate pair holds its drain at
+vout so that it reads a two-hundredth of the pass current in saturation and in dropout alike, and
+above 25 uA of sense current a clamp returns eight times the excess into the gate, which overrides
+the EA's 8 uA. The figures from the same run (extracted core, the other blocks as schematics), with
+1 mA on vout before the short:
 
 | figure | tt | ss | ff | ff, -40 C | limit |
 |---|---|---|---|---|---|
