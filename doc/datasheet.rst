@@ -503,17 +503,17 @@ when hot, so its limit is 10 uA at ff and 1 uA elsewhere. These rows are the pro
 Current limit
 -------------
 
-The core limits the current of its pass device, so a short on vout draws a few milliamperes from
-the shared core rail instead of tens. A sense finger of the pass device, one two-hundredth of its
-width, shares its gate and source, and a common-gate pair holds the finger's drain at vout, so the
-two share their operating point in saturation and in dropout. Above 25 uA of sense current a
-clamp returns eight times the excess into the pass gate, against the error amplifier, which can
-pull at most 8 uA from it. The limit sets in near 4.1 to 4.4 mA with vout still at 1 V, and it
-rises to about 6.3 mA with vout shorted, because the pass device then has the whole supply
-across it. The load range ends at 2 mA. Apart from the 3.2 uA that the limit adds to the
-quiescent current at typical, it moved no worst figure from 0.1 to 2 mA by more than 0.5 dB,
-0.4 deg or 0.2 mV, except the output error over 40 seeds, whose mismatch draws changed with the
-new devices (design notes, Current limit). These rows are the project's own.
+The core limits the current of its pass device, so a short on vout draws a few milliamperes from the
+shared core rail instead of tens. A sense finger of the pass device, one two-hundredth of its width,
+shares its gate and source, and a common-gate pair holds the finger's drain at vout, so the two
+share their operating point in saturation and in dropout. Above 25 uA of sense current a clamp
+returns eight times the excess into the pass gate, against the error amplifier, which can pull at
+most 8 uA from it. The limit sets in near 4.1 to 4.4 mA with vout still at 1 V, and it rises to
+about 6.3 mA with vout shorted, because the pass device then has the whole supply across it (table
+below, extracted core). The load range ends at 2 mA. Apart from the 3.2 uA that the limit adds to
+the quiescent current at typical, it moved no worst figure from 0.1 to 2 mA by more than 0.5 dB,
+0.4 deg or 0.2 mV, except the output error over 40 seeds, whose mismatch draws changed with the new
+devices (design notes, Current limit). These rows are the project's own.
 
 .. current-limit table: written by doc/datasheet_table.tcl, do not edit by hand
 

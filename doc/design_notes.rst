@@ -299,9 +299,10 @@ the servo pair, a single common-centroid row of 1 um units. Below it stand the s
 in 1 um units with XMCT in the middle), the two bias copies, and the reference, whose 1 um diode
 stands among XMR's five 5 um fingers, 0.6 of a unit off their centre. Matched rows have a dummy
 at each end as in the EA. The extracted core has 166 transistors, against 123 before, and the
-limit's vss riser is about 18 Ohm of Metal2 by hand count, under 1 mV at its tens of uA. The
-onset of the limit at ss moved from 4.28 mA on the schematic to 4.08 mA on the extracted core
-(short bench, signoff sim of both views).
+limit's vss riser is about 18 Ohm of Metal2 by hand count, under 1 mV at its tens of uA. With the
+schematic's fingers as drawn, the onset at ss is 4.08 mA on the schematic and on the extracted
+core alike, where the schematic's earlier wider fingers gave 4.28 mA (short bench at ss, signoff
+sim of both views).
 
 Layout failures met while drawing the limit:
 
@@ -525,16 +526,16 @@ misses, and none of them is a failure of a block that this change brought:
 Current limit
 -------------
 
-Without a limit the pass device drew 29 to 69 mA from vin with vout shorted through 1 Ohm
-(held-node operating points of the macro), from a rail that the SerDes logic shares and through
-straps drawn for 2 mA. phelio_ilim in the core now holds it near 6 mA. A sense finger (XMS, one
-1 um finger at the pass device's 0.13 um) shares the pass device's gate and source, so it carries
-a two-hundredth of the pass current. A common-gate pair (XMC1, XMC2) holds the sense drain sd at
-vout, and the sense current runs through XMC1 into an NMOS mirror. At node y the mirror's copy
-meets a 25 uA PMOS reference (XMR, 25 times a 1 uA copy of the bench bias). Below 25 uA the
-reference only delivers what the mirror draws. Above it the rest flows through the diode XMD, and
-XMO returns eight times that into the gate. The EA can sink at most 8 uA from the gate, so the
-clamp takes over within 1 uA of sense current, about 0.2 mA of load.
+Without a limit the pass device drew 29 to 69 mA from vin with vout shorted through 1 Ohm (short
+bench at tt, ss, ff and ff at -40 C on the design before the limit, schematic), from a rail that the
+SerDes logic shares and through straps drawn for 2 mA. phelio_ilim in the core now holds it near
+6 mA. A sense finger (XMS, one 1 um finger at the pass device's 0.13 um) shares the pass device's
+gate and source, so it carries a two-hundredth of the pass current. A common-gate pair (XMC1, XMC2)
+holds the sense drain sd at vout, and the sense current runs through XMC1 into an NMOS mirror. At
+node y the mirror's copy meets a 25 uA PMOS reference (XMR, 25 times a 1 uA copy of the bench bias).
+Below 25 uA the reference only delivers what the mirror draws. Above it the rest flows through the
+diode XMD, and XMO returns eight times that into the gate. The EA can sink at most 8 uA from the
+gate, so the clamp takes over within 1 uA of sense current, about 0.2 mA of load.
 
 The servo lets the sense follow the pass device into triode. In dropout at ss, -40 C the pass
 device carries 2 mA at 37 mV with its gate near 0.15 V, where a finger with its drain near ground
@@ -557,13 +558,14 @@ between 5.58 and 6.96 mA (hand DC sweeps of the macro, schematic, before the ser
 the drawn 1 um fingers).
 
 When a short lands the Miller capacitor drags the gate to about -0.16 V, and the current from vin
-peaks at 55 to 63 mA for some 40 ns before the clamp lifts the gate (peak_ma, printed only).
-After the release the pass device recharges the output at the limit, and vout is back within
-30 mV in 0.47 to 0.70 us with 16 to 22 mV of overshoot. With a load that asks for 1.5 times the
-limit, vout settles near 0.13 V and comes back by 6.4 uV at most, so the limit loop does not ring
-where its gain is highest (ff, 1.32 V, -40 C) or anywhere else. A scratch copy with 5 pF added on
-y rang for about 5 us with a ring-back of 100 mV, so the figure does see a loop short of margin
-(short bench on a scratch copy of the first cut, schematic).
+stays above 10 mA for some 40 ns before the clamp lifts the gate (hand transient of the first cut at
+tt, schematic). Its peak is 55 to 63 mA (peak_ma, printed only). After the release the pass device
+recharges the output at the limit, and vout is back within 30 mV in 0.47 to 0.70 us with 16 to 22 mV
+of overshoot (short bench in the run at b31ddda, extracted core). With a load that asks for 1.5
+times the limit, vout settles near 0.13 V and comes back by 6.4 uV at most, so the limit loop does
+not ring where its gain is highest (ff, 1.32 V, -40 C) or anywhere else. A scratch copy with 5 pF
+added on y rang for about 5 us with a ring-back of 100 mV, so the figure does see a loop short of
+margin (short bench on a scratch copy of the first cut, schematic).
 
 The limit adds 3.2 uA to the quiescent current at typical (34.63 to 37.84 uA, iq bench in the two
 runs above), against the plan's 2 uA. 1.06 uA goes to the reference's bias and 0.33 uA to XMCB.
@@ -604,7 +606,9 @@ Failures met on the way:
   schematic). XMCT now adds a fifth of the sense current to XMC2's bias.
 - The drawn servo pair and sense mirror are common-centroid rows of 1 um units, and the schematic
   had 5 um and 2 um fingers. sd then sat 10.9 mV below vout at 2 mA with 1.04 V in at typical on
-  the extracted core, against 4.5 mV on the schematic. The schematic now has the drawn fingers.
+  the extracted core, against 4.5 mV on the schematic (hand DC runs of both views). The schematic
+  now has the drawn fingers, and at ss, -40 C, where dropout matters, sd sits within 1 mV of vout
+  at 2 mA.
 - The model bench swept the gate down to 0 V with vout held at its operating point to find the
   EA's output compliance. With the limit in, the pass device carried tens of mA there and the
   clamp drove the gate too, so the bench read the clamp's current as the EA's. The model's

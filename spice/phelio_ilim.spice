@@ -25,7 +25,7 @@ XMN1 sn sn vss vss sg13_lv_nmos w=2u l=1u ng=2
 XMN2 y sn vss vss sg13_lv_nmos w=2u l=1u ng=2
 
 * reference, 25 uA from a 1 uA copy of the bench bias
-* XMR conducts only what XMN2 draws until the sense passes 25 uA, so it costs no quiescent current.
+* XMR conducts only what XMN2 draws until the sense passes 25 uA, so it costs nothing at idle.
 XMRB rb ibias vss vss sg13_lv_nmos w=1u l=2u
 XMRD rb rb vin vin sg13_lv_pmos w=1u l=2u
 XMR y rb vin vin sg13_lv_pmos w=25u l=2u ng=5

@@ -122,8 +122,8 @@ layout fault (the Kelvin via left out). Both configurations end in SIGNOFF PASS.
 
 ## Current limit
 
-A short on the CDR domain would have drawn 29 to 69 mA from the shared core rail (held-node
-operating points of the macro without the limit). The core now holds the pass device near 6 mA.
+A short on the CDR domain would have drawn 29 to 69 mA from the shared core rail (short bench on
+the design before the limit, schematic). The core now holds the pass device near 6 mA.
 A 1 um sense finger shares the pass device's gate and source, a common-gate pair holds its drain at
 vout so that it reads a two-hundredth of the pass current in saturation and in dropout alike, and
 above 25 uA of sense current a clamp returns eight times the excess into the gate, which overrides
@@ -250,6 +250,8 @@ time), and `make sim` prints its wall time, the build included. CI's budget is 1
 because a CI machine may have two cores and a CI run that has not finished after 120 minutes does
 not land. The run of `make test` at b31ddda took 9 min 57 s and 69.5 core-minutes on a machine
 with 8 cores, and `make sim` took 4 min 31 s on a clean clone of that commit on the same machine.
+.ci/run on clean clones of the two documentation commits after it (e8eb070 and 687df15) took
+10 min 22 s and 11 min 1 s, 71.5 and 75.8 core-minutes, with the same figures.
 CPU times differ between machines as well: the self-test run of a good part at typical took 393 s
 of CPU here (signoff sim on one core at 55d535c) and 737 s on another machine at the same commit.
 The nine self-test runs are 38 of the 66 minutes that the benches' run folders took, 2.1 to
