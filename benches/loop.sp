@@ -21,7 +21,9 @@ IINJ 0 fb dc 0 ac 0
 
 VLOADSET loadset 0 {iload}
 XLOAD vout loadset cdr_load
-CLOAD vout 0 2p
+
+* CDR domain's own capacitance, at the datasheet's bound
+CLOAD vout 0 10p
 
 .control
 set wr_singlescale

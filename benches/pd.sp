@@ -25,8 +25,7 @@ SLOAD vout load load_on 0 load_switch
 RLOAD load 0 {1 / iload}
 .model load_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
-* CDR's own capacitance, taken as 10 pF. The regulation benches carry 2 pF, so the discharge here
-* is timed against a heavier output than theirs.
+* CDR domain's own capacitance, at the datasheet's bound
 CLOAD vout 0 10p
 
 .control

@@ -23,7 +23,8 @@ VEN en_src 0 pwl(0 {vdd * (1 - en_start)} 1.1u {vdd * (1 - en_start)} 1.101u {vd
 REN en_src en 1k
 CEN en 0 0.5p
 
-* tester: reset released between clock edges, start high across one rising edge, or tied to en
+* tester: reset released between clock edges, start high across one rising edge, or raised with en
+* between clock edges
 VRST rst_src 0 pwl(0 0 0.55u 0 0.551u {vdd})
 VSTART start_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.4u {vdd} 1.401u {vdd * en_start})
 

@@ -2,11 +2,12 @@ Phelio datasheet
 ================
 
 Phelio is a 1.000 V, 2 mA low-dropout regulator for the clock and data-recovery domain of an
-optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. It needs no external
-capacitor. It runs from the 1.2 V core rail, which may sag to 1.14 V, and feeds the CDR and VCO
-bias with loads from 0.1 to 2 mA. A self-test on the chip steps a known load and judges the
-output against a window, so a production tester can check load regulation with a few digital
-pins and two reference levels instead of a precision load.
+optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. It needs no external capacitor,
+and vout may carry up to 10 pF of the CDR domain's own capacitance. It runs from the 1.2 V core
+rail, which may sag to 1.14 V, and feeds the CDR and VCO bias with loads from 0.1 to 2 mA. A
+self-test on the chip steps a known load and judges the output against a window, so a production
+tester can check load regulation with a few digital pins and two reference levels instead of a
+precision load.
 
 The regulator is an NMOS-input symmetrical OTA driving a common-source PMOS pass device, with a 6 pF
 MIM Miller capacitor from the output to the pass gate and a 50 pF MIM output capacitor. An rhigh
@@ -97,6 +98,11 @@ Operating conditions
      -
      - 2.0
      - mA
+   * - capacitance on vout besides the 50 pF output capacitor
+     -
+     -
+     - 10
+     - pF
    * - reference vref
      -
      - 0.800
@@ -587,20 +593,21 @@ low in both transients, which with the test off only gates the comparators.
 Self-test
 ---------
 
-The self-test runs with no external load on vout. A rising edge on start (sampled on clk) asks
-for a run. The sequencer takes en through a two-flop synchroniser and holds off for 100 clocks
-(20 us at 5 MHz) after it rises, the regulator's start-up time, and after a reset. A start seen
-while en is low or during the hold-off runs at the hold-off's end, so a system can tie start to
-en and read done 47 us later. The sequencer raises test_en with the load code tl at 1, so the loop
-always carries at least one LSB (0.125 mA) while it is judged, and then steps tl through 1, 2,
-4, 8 and 15. Each code lasts 20 clocks. The first 16 clocks (3.2 us) let the loop settle after
-the step, and in the last 4 both flags must be high. flag_lo is high while fb is above vlo, and
-flag_hi while fb is below vhi, so the output must lie within 50 mV of 1.000 V. After code 15
-the sequencer steps the code down through 8, 4, 2 and 1, 8 clocks each and not judged, then
-drops test_en and tl together and raises done, with pass high only if every judged flag was
-high. test_en is high for 132 clocks (26.4 us). A start held high runs the test once. A start
-seen during a run is ignored, and rst_n stops a run at once. The loads in the table are the test
-load bench's at typical in the sign-off run.
+The self-test runs with no external load on vout. A rising edge on start (sampled on clk) asks for a
+run. The sequencer takes en through a two-flop synchroniser and holds off for 100 clocks (20 us at
+5 MHz) after it rises, the regulator's start-up time, and after a reset. A start seen while en is
+low or during the hold-off runs at the hold-off's end. start is sampled on clk without a
+synchroniser, so it must change away from clk's rising edge, as a tester does on the falling edge. A
+start tied to en, which has no relation to clk, can be lost, and done and pass then keep the last
+run's verdict. The sequencer raises test_en with the load code tl at 1, so the loop always carries
+at least one LSB (0.125 mA) while it is judged, and then steps tl through 1, 2, 4, 8 and 15. Each
+code lasts 20 clocks. The first 16 clocks (3.2 us) let the loop settle after the step, and in the
+last 4 both flags must be high. flag_lo is high while fb is above vlo, and flag_hi while fb is below
+vhi, so the output must lie within 50 mV of 1.000 V. After code 15 the sequencer steps the code down
+through 8, 4, 2 and 1, 8 clocks each and not judged, then drops test_en and tl together and raises
+done, with pass high only if every judged flag was high. test_en is high for 132 clocks (26.4 us). A
+start held high runs the test once. A start seen during a run is ignored, and rst_n stops a run at
+once. The loads in the table are the test load bench's at typical in the sign-off run.
 
 .. list-table::
    :header-rows: 1

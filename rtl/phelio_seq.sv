@@ -58,10 +58,9 @@ module phelio_seq (
     assign failed_now = failed || (judging && !(flag_lo && flag_hi));
 
     // A start taken while en is low or during the hold-off waits for the end of the hold-off. We
-    // keep it rather than drop it, because a system that ties start to en sees its start edge
-    // before the synchronised en rises, and a tester waiting for done would otherwise wait
-    // forever. done and pass clear as soon as a start is taken, so the old verdict is never read
-    // as the answer to the new start.
+    // keep it rather than drop it, because a start raised with en is seen before the synchronised
+    // en rises, and a tester waiting for done would otherwise wait forever. done and pass clear
+    // as soon as a start is taken, so the old verdict is never read as the answer to the new one.
     //
     // en falling with no run on leaves done and pass as they are. They describe the last run,
     // and the logic stays powered, so the verdict can still be read in power-down. Reset clears

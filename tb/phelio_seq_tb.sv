@@ -535,7 +535,7 @@ module phelio_seq_tb;
 
         // power-down and hold-off
 
-        // A system that ties start to en raises both at once. The start edge is seen before the
+        // start and en raised at once, 50 ns after a clock edge. The start edge is seen before the
         // synchronised en, and the run begins 102 edges after en.
         case_name = "start raised with en";
         reset_part();

@@ -163,15 +163,16 @@ and en. The worst of the two loads at each corner, from the run above:
 | peak current from vin at start (mA) | 2.09 | 2.09 | 2.10 | 5 |
 | discharge, en falling to vout below 0.1 V (us) | 0.96 | 1.21 | 0.83 | 50 |
 
-The sequencer takes en through a two-flop synchroniser and holds off for 100 clocks (20 us) after
-en rises, and after a reset. A start seen while en is low or during the hold-off runs at the
-hold-off's end, so a system can tie start to en. A run steps the load code 1, 2, 4, 8 and 15,
+The sequencer takes en through a two-flop synchroniser and holds off for 100 clocks (20 us) after en
+rises, and after a reset. A start seen while en is low or during the hold-off runs at the hold-off's
+end. start is sampled on clk without a synchroniser, so it must change away from clk's rising edge,
+as a tester does on the falling edge. A start tied to en, which has no relation to clk, can be lost,
+and done and pass then keep the last run's verdict. A run steps the load code 1, 2, 4, 8 and 15,
 judging both flags on the last 4 of each 20 clocks, then steps down through 8, 4, 2 and 1 for
-8 clocks each before test_en falls and done rises, 132 clocks in all. The test load's switches
-move on slow stages, so the load current changes in 0.5 to 1.9 us (tload bench in the run above,
-schematic). If en falls during a
-run, the run ends on the clock after the synchroniser has seen it, with done high and pass low,
-so an en glitch can end a run but never pass a bad part.
+8 clocks each before test_en falls and done rises, 132 clocks in all. The test load's switches move
+on slow stages, so the load current changes in 0.5 to 1.9 us (tload bench in the run above,
+schematic). If en falls during a run, the run ends on the clock after the synchroniser has seen it,
+with done high and pass low, so an en glitch can end a run but never pass a bad part.
 
 The wiring resistance of the drawn straps and buses is not in the extraction. The layout
 scripts compute it from the drawn geometry (`make layout`), 2.9 mV at 2 mA, and the design
