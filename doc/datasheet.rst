@@ -128,11 +128,13 @@ en is filtered, so pulses shorter than 100 ns are ignored, and a weak pull-down 
 pin read low. The sequencer takes en as well and holds the self-test off until the regulator is
 up (see Self-test).
 
-The load range starts at 0.1 mA because the output pole falls below the loop's unity-gain
-frequency at lighter loads. A 16 uA bleed inside the test load keeps the loop stable with no
-load at all (29.5 degrees of phase margin or more in the sign-off run's loop bench at zero load, on
-the extracted core), so an unloaded part on the tester or after the self-test does not
-oscillate. Below 0.1 mA the margin is not held to the 50 degrees of the table below.
+The load range starts at 0.1 mA because the output pole falls below the loop's unity-gain frequency
+at lighter loads. A 16 uA bleed inside the test load keeps the loop stable with no load at all
+(27.5 degrees of phase margin or more in the sign-off run's loop bench at zero load, on the
+extracted core), so an unloaded part on the tester or after the self-test does not oscillate. Below
+0.1 mA the margin is not held to the 50 degrees of the table below. The loop bench carries 10 pF on
+vout besides the output capacitor, the most that the table above allows, so every phase margin of
+the transistors in this datasheet is taken with it.
 
 Electrical characteristics
 --------------------------
@@ -146,7 +148,7 @@ name, which the text calls the sign-off run.
 
 .. electrical table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures from the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores).
+Figures from the CI run at commit dd24548 (17 min 43 s and 121.2 core-minutes of CPU on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -202,33 +204,33 @@ Figures from the run of make test at commit b31ddda (9 min 57 s and 69.5 core-mi
      - extracted
    * - phase margin
      - 0.1, 0.3, 1 and 2 mA
-     - 57.65
-     - 61.8
-     - 79.27
+     - 55.66
+     - 60.03
+     - 79.05
      - 50 min
      - deg
      - extracted
    * - unity-gain frequency
      - 0.1, 0.3, 1 and 2 mA
      - 1.719
-     - 1.979
-     - 2.139
+     - 1.962
+     - 2.126
      - 
      - MHz
      - extracted
    * - phase margin, no external load
      - 16 uA bleed and divider only
-     - 29.48
-     - 29.48
-     - 32.08
+     - 27.5
+     - 27.5
+     - 30.19
      - 25 min (own row)
      - deg
      - extracted
    * - phase margin, test mux on
      - vout, fb or gate on atest with 20 pF, 0.1 and 2 mA
-     - 57.66
-     - 61.8
-     - 79.52
+     - 55.67
+     - 60.03
+     - 79.31
      - 50 min (own row)
      - deg
      - extracted
@@ -401,8 +403,8 @@ blocks as schematics, except where a caption says otherwise.
 .. figure:: plots/loop_gain.png
 
    Loop gain and phase at 0.1 and 2 mA, typical corner, with the loop broken at fb (loop bench).
-   The unity-gain frequency is about 2 MHz. The sign-off run gave 61.8 degrees of phase margin at
-   0.1 mA and 76.6 degrees at 2 mA at this corner.
+   The unity-gain frequency is about 2 MHz. The sign-off run gave 60.0 degrees of phase margin at
+   0.1 mA and 76.3 degrees at 2 mA at this corner, with 10 pF on vout.
 
 .. figure:: plots/psrr.png
 
@@ -447,7 +449,7 @@ microsecond with no load (power-down table below).
 
 .. power-down table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the power-down bench in the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores), at 0.1 and 2 mA, the worst of the two.
+Figures of the power-down bench in the CI run at commit dd24548 (17 min 43 s and 121.2 core-minutes of CPU on 8 cores), at 0.1 and 2 mA, the worst of the two.
 The core is its extracted layout, the other blocks are schematics.
 
 .. list-table::
@@ -523,7 +525,7 @@ devices (design notes, Current limit). These rows are the project's own.
 
 .. current-limit table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the short bench in the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores), at 1 mA before the short. The core is its
+Figures of the short bench in the CI run at commit dd24548 (17 min 43 s and 121.2 core-minutes of CPU on 8 cores), at 1 mA before the short. The core is its
 extracted layout, the other blocks are schematics.
 
 .. list-table::
@@ -714,7 +716,7 @@ and the Miller zero come out of the model's node equations.
 
 .. model table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the model bench in the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores). They come from the model, with its
+Figures of the model bench in the CI run at commit dd24548 (17 min 43 s and 121.2 core-minutes of CPU on 8 cores). They come from the model, with its
 parameters taken from the extracted core at each corner.
 
 .. list-table::
@@ -748,9 +750,10 @@ The specification holds the model's output against load within 5 mV of the trans
 The transistors in that comparison are the extracted core with phelio_cout in the load bench's
 surroundings, swept from 0.1 to 2 mA. The model's phase margin and dropout are also held to the
 specification's 50 degrees and 120 mV at every corner (own rows), which is how the planted fault
-with a Miller capacitor of a tenth its size is caught. In the sign-off run the loop bench on the
-whole macro with the extracted core gave 61.8, 63.8 and 57.7 degrees at tt, ss and ff (worst of 0.1
-and 2 mA), and the dropout bench 34.1, 36.7 and 30.1 mV.
+with a Miller capacitor of a tenth its size is caught. The model's loop carries the load bench's
+2 pF on vout. In the sign-off run the loop bench on the whole macro with the extracted core and
+10 pF on vout gave 60.0, 62.2 and 55.7 degrees at tt, ss and ff (worst of 0.1 and 2 mA), and the
+dropout bench 34.1, 36.7 and 30.1 mV.
 
 The model is meant for long records that the transistors would make too slow, such as system
 simulations of the CDR supply. It covers en high only. It leaves out the test load and its
@@ -771,7 +774,7 @@ the flow's own final report.
 
 .. sequencer table: written by doc/datasheet_table.tcl, do not edit by hand
 
-Figures of the logic and flow benches in the run of make test at commit b31ddda (9 min 57 s and 69.5 core-minutes of CPU on 8 cores). The first two come from the
+Figures of the logic and flow benches in the CI run at commit dd24548 (17 min 43 s and 121.2 core-minutes of CPU on 8 cores). The first two come from the
 RTL in Icarus, the others from the routed layout in OpenROAD.
 
 .. list-table::

@@ -6,8 +6,9 @@ requirements and the plan. They worked concrete cases by hand and reported the f
 could show. A second reading of the plan later added three more cases, and the review of the first
 cut added the zero-load case. The power-down mode and the quiet self-test were read the same way
 before they were built, which added the test-load kick and enable start-up cases and the minor ones
-below the table, and so was the current limit, which added the last two cases. Each case is kept
-here with the fix that went into the design and the run that covers it.
+below the table, and so was the current limit, which added the two cases after those. Loop runs with
+more capacitance on vout added the last case. Each case is kept here with the fix that went into the
+design and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +133,11 @@ here with the fix that went into the design and the run that covers it.
        is held at 3 mA or more and the settled short current at 4 to 10 mA.
      - short bench (own rows short_onset, short_current and short_current_ff_cold). Load rows at
        every corner and over 40 seeds.
+   * - With 100 pF of CDR decoupling on vout the loop bench gives 39 deg at 0.1 mA (ff, 1.32 V,
+       -40 C).
+     - serious
+     - The datasheet bounds vout's added capacitance at 10 pF, which the loop bench carries.
+     - phase_margin, mux_phase_margin, loop_zero_load
 
 Minor cases from the same reading, each fixed before it was built:
 
