@@ -404,7 +404,7 @@ blocks as schematics, except where a caption says otherwise.
 
    Loop gain and phase at 0.1 and 2 mA, typical corner, with the loop broken at fb (loop bench).
    The unity-gain frequency is about 2 MHz. The sign-off run gave 60.0 degrees of phase margin at
-   0.1 mA and 76.3 degrees at 2 mA at this corner, with 10 pF on vout.
+   0.1 mA and 76.3 degrees at 2 mA at this corner.
 
 .. figure:: plots/psrr.png
 
@@ -750,10 +750,10 @@ The specification holds the model's output against load within 5 mV of the trans
 The transistors in that comparison are the extracted core with phelio_cout in the load bench's
 surroundings, swept from 0.1 to 2 mA. The model's phase margin and dropout are also held to the
 specification's 50 degrees and 120 mV at every corner (own rows), which is how the planted fault
-with a Miller capacitor of a tenth its size is caught. The model's loop carries the load bench's
-2 pF on vout. In the sign-off run the loop bench on the whole macro with the extracted core and
-10 pF on vout gave 60.0, 62.2 and 55.7 degrees at tt, ss and ff (worst of 0.1 and 2 mA), and the
-dropout bench 34.1, 36.7 and 30.1 mV.
+with a Miller capacitor of a tenth its size is caught. The model's loop carries 2 pF on vout, as the
+load bench does. In the sign-off run the loop bench on the whole macro with the extracted core gave
+60.0, 62.2 and 55.7 degrees at tt, ss and ff (worst of 0.1 and 2 mA), and the dropout bench 34.1,
+36.7 and 30.1 mV.
 
 The model is meant for long records that the transistors would make too slow, such as system
 simulations of the CDR supply. It covers en high only. It leaves out the test load and its

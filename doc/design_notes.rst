@@ -856,10 +856,10 @@ Capacitance on vout
 
 The datasheet bounds the capacitance that the CDR domain adds on vout at 10 pF, and the loop bench
 now carries that much instead of 2 pF. From 0.1 to 2 mA the margin stays at 55.7 deg or more at the
-three corners (CI run at dd24548) and 54.7 deg or more at the crossings (`make crossings` with the
-benches of that commit). At zero load the extra capacitance lowers the output pole that the bleed
-holds up, and costs about 2 deg. loop_zero_load gives 27.5 deg at typical, against 29.5 deg in the
-run of make test at b31ddda, and misses its 25 deg again at ff, 1.32 V, -40 C with 23.3 deg, against
-25.2 deg in the crossings run before. The load range starts at 0.1 mA, so we list the miss in
-doc/crossings.rst, as in Crossings with power-down, rather than spend more of the quiescent current
-on the bleed.
+three corners (CI run at dd24548, extracted core with the other blocks as schematics) and 54.7 deg
+or more at the crossings (`make crossings` with the benches of that commit). At zero load the extra
+capacitance lowers the output pole that the bleed holds up, and costs about 2 deg. loop_zero_load
+gives 27.5 deg at typical, against 29.5 deg in the run of make test at b31ddda, and misses its
+25 deg again at ff, 1.32 V, -40 C with 23.3 deg, against 25.2 deg in the crossings run before. The
+load range starts at 0.1 mA, so we list the miss in doc/crossings.rst, as in Crossings with
+power-down, rather than spend more of the quiescent current on the bleed.

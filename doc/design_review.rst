@@ -133,8 +133,8 @@ design and the run that covers it.
        is held at 3 mA or more and the settled short current at 4 to 10 mA.
      - short bench (own rows short_onset, short_current and short_current_ff_cold). Load rows at
        every corner and over 40 seeds.
-   * - With 100 pF of CDR decoupling on vout the loop bench gives 39 deg at 0.1 mA (ff, 1.32 V,
-       -40 C).
+   * - 100 pF of decoupling on vout gives 39 deg at 0.1 mA at ff, 1.32 V, -40 C
+       (loop bench, extracted core).
      - serious
      - The datasheet bounds vout's added capacitance at 10 pF, which the loop bench carries.
      - phase_margin, mux_phase_margin, loop_zero_load

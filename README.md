@@ -183,8 +183,8 @@ the crossings of the specified ranges (doc/crossings.rst, extracted core with th
 other blocks as schematics). Three rows are listed there as missed. Two are the 1 uA power-down row
 applied at a hot crossing, whose own limit there is 10 uA (design notes, Crossings with power-down).
 The third is the margin at zero load at ff, 1.32 V, -40 C, 23.3 deg against the own row's 25 deg
-with 10 pF on vout (design notes, Capacitance on vout). From 0.1 to 2 mA the least margin at any
-crossing is 54.7 deg, at the same crossing, and every short bench row is met at every crossing.
+(design notes, Capacitance on vout). From 0.1 to 2 mA the least margin at any crossing is 54.7 deg,
+at the same crossing, and every short bench row is met at every crossing.
 
 The Verilog-A model (model/phelio_ldo.va) takes every parameter from held-node simulations of the
 extracted core at the corner in hand, in the model bench (model/characterise.tcl), and is then run
@@ -253,16 +253,17 @@ and `make sim` prints its wall time, the build included. CI's budget is 150 core
 CI machine may have two cores and a CI run that has not finished after 120 minutes does not land.
 .ci/run on a clean clone of dd24548 took 17 min 43 s and 121.2 core-minutes on a machine with
 8 cores, and `make sim` took 7 min 16 s on a clean clone of the same commit on that machine, over
-the 5 minutes that we aim at. The machine of the run of `make test` at b31ddda, which took
-9 min 57 s and 69.5 core-minutes, was faster: `make sim` took 4 min 31 s there, and the benches' run
-folders, which hold the same runs at both commits, took 66 minutes against 118.7 in the run at
-dd24548. CPU times differ between machines in the same way: the self-test run of a good part at
-typical took 393 s of CPU on one machine (signoff sim on one core at 55d535c) and 737 s on another
-at the same commit. In the run at dd24548 the nine self-test runs took 64.7 of the 118.7 minutes,
-3.6 to 8.5 minutes each, the longest being the good part at ss. At b31ddda they took 38 minutes,
-2.1 to 4.8 minutes each, and the longest was already over the 4 minutes that we aim at for any one
-run since the current limit's 43 transistors went into the extracted core (3.9 to 4.1 minutes
-before). The design notes (Bench cost) give each bench's time.
+the 5 minutes that we aim at. .ci/run on a clean clone of e329c06, which changed documents only,
+took 15 min 18 s and 106.7 core-minutes there and printed the same figures. The machine of the run
+of `make test` at b31ddda, which took 9 min 57 s and 69.5 core-minutes, was faster: `make sim` took
+4 min 31 s there, and the benches' run folders, which hold the same runs at both commits, took
+66 minutes against 118.7 in the run at dd24548. CPU times differ between machines in the same way:
+the self-test run of a good part at typical took 393 s of CPU on one machine (signoff sim on one
+core at 55d535c) and 737 s on another at the same commit. In the run at dd24548 the nine self-test
+runs took 64.7 of the 118.7 minutes, 3.6 to 8.5 minutes each, the longest being the good part at ss.
+At b31ddda they took 38 minutes, 2.1 to 4.8 minutes each, and the longest was already over the
+4 minutes that we aim at for any one run since the current limit's 43 transistors went into the
+extracted core (3.9 to 4.1 minutes before). The design notes (Bench cost) give each bench's time.
 
 ## Layout of the project
 
